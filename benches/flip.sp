@@ -1,0 +1,39 @@
+SLIPH flip bench: one P_FLIP from a real peak
+
+.include harness.spice
+
+* Reach the peak just after the 0.7 ms blanking
+* The source current is at its crest at t = 0, so V(P) peaks near 0.85 ms at about
+* the starting level plus 0.45 V. Both flip levels lie below VR, so pkp goes
+* straight to P_FLIP.
+.param vflip = 3.3
+.param source_phase = 90
+.param reset_release = 1u
+.param phase_code = 8
+.param trim_p = 8
+.param trim_n = 8
+.ic v(p) = {vflip - 0.45} v(n) = 0 v(lxf) = {vflip - 0.45}
+
+.tran 1u 1.2m 0 2u
+.save v(p) v(n) v(lxf) v(state0) v(state1) v(state2) i(vlf)
+
+.control
+run
+* Flip start and end from the mode outputs
+meas tran t_start when v(state1)=0.8 rise=1
+meas tran t_end when v(state2)=0.8 rise=1
+meas tran v_before find v(p) when v(state1)=0.8 rise=1
+let t_after = t_end + 1e-6
+meas tran v_after find v(n) at=$&t_after
+meas tran p_after find v(p) at=$&t_after
+let efficiency = (v_after - p_after) / v_before
+let flip_ns = (t_end - t_start) * 1e9
+print efficiency flip_ns v_before
+
+* LXF range over the flip and its tail
+let t_tail = t_end + 20e-6
+meas tran lxf_max max v(lxf) from=$&t_start to=$&t_tail
+meas tran lxf_min min v(lxf) from=$&t_start to=$&t_tail
+print lxf_max lxf_min
+.endc
+.end

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each entry is a failure met while the blocks were designed, with its cause and its fix. The run named in each entry is the one that showed the failure.
+
+Controller
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Integration helpers gave wrong crossings (0 instead of 0.5) in the waveform tests.
+     - Tcl integer division in the interpolation.
+     - Interpolate in floating point. The ``crossing`` tests catch it.
+   * - The mapped controller ended a flip at once when the ZCD output was already high at flip entry, while the RTL did not (``make logic``, mapped netlist).
+     - Yosys built the arming latch from a plain latch whose data and enable both followed the flip signal, so it raced at flip entry.
+     - The arming latch is the kit's resettable latch, cleared outside flips and opened only by a low ZCD output.
+   * - The first whole-circuit run warned of a singular matrix at the SLS drive and never reached the flip.
+     - Yosys merged outputs with equal logic (SFLIP NMOS and LXF-side PMOS, SLS and the off-time enable), so the second port of each pair was left open in the SPICE netlist.
+     - One output drives both loads. The netlist writer now fails on any port that reaches no cell pin.
+   * - The convert bench drew 36 mA out of CP at the end of the first on-time.
+     - SLS closed while the SHP pair was still turning off.
+     - A second dead-time delay holds SLS off for about 1.2 ns after the high side opens.
+   * - A slow peak detector edge left the mode register uncaptured (debug deck with a 2 us ramp on pkp).
+     - The nanoamp comparator output rises over microseconds, and every register bit saw a clock that crawled through its threshold.
+     - Each trigger passes a Schmitt trigger (``sliph_schmitt``) before the controller.
+
+Power stage and on-time generator
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The SDMP driver turned on only 3.6 ns after its turn-off.
+     - The slow stage's pull-down was too strong.
+     - A longer channel (L = 12 um) gives 12.3 ns at typical.
+   * - On-time stayed near 250 to 280 ns at every input voltage.
+     - Switching the mirror units at their sources kicked the shared VBN line by 40 to 60 mV, so the floor timer fired early.
+     - Drain-side switches, tails behind a 500 kohm link and 2 pF on VBN.
+   * - The V-to-I followers sat below their taps with the OTA outputs at VDD.
+     - The PMOS mirror diodes left no headroom at 1.8 V.
+     - Low-threshold mirror devices.
+   * - The first on-time ramp started 150 ns late.
+     - The mirror gate node slewed from VDD with 0.5 uA.
+     - Smaller mirror devices (W = 1 um, L = 1 um).
+   * - The dividers overshot for 100 ns after enable.
+     - The poly capacitance of each divider arm sat at V(P) while disabled.
+     - Narrow units of 150 kohm cut the area about 14 times.
+   * - The on-time error reached +15% at 1.2 V.
+     - A fixed delay of about 33 ns in the ramp.
+     - The on-time resistor splits the error over the range (about +-8% at typical). The delay itself remains.
+
+Peak and level detectors
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PK fired at t = 0.
+     - ``uic`` started every node at 0, so the blanking signal was low.
+     - The operating point is taken with ARM low.
+   * - The built-in offset came out at 13 mV instead of 8 mV (lag 13.5%).
+     - 4:5 input units, with a weak-inversion slope of about 53 mV per e-fold in the model.
+     - 10:11 input units.
+   * - One of 20 mismatch samples fired at the end of blanking.
+     - A 10% wider hold-side device gave only about 1.3 mV, less than three sigma.
+     - The offset is set by unit count (10:11).
+   * - 100 nA at the fast corner.
+     - Short-channel logic leaks 10 to 20 nA a device at 70 C.
+     - All logic at L = 1 um, W = 0.42 um.
+   * - The timer fired at 34 us in 2 of 20 samples.
+     - Trapezoidal ringing with 5 us steps made the timer node jump 1.5 V in one step.
+     - The peak bench integrates with Gear.
+
+Zero-crossing detector
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - S minus M crossed 0.18 us after the current zero, and P' minus N' was only 0.23 of VCP/3.
+     - The RS and CS branch and the M divider loaded the attenuators.
+     - CS and M on 4 um units, RS retuned.
+   * - ZC pulsed high for 20 ns right after EN rose.
+     - The second stage turned on while its input node was still low.
+     - That node is held at VDD while EN is low.
+   * - The disabled detector drew 11 uA.
+     - A pull-up conducted backwards through the input pair and the trim sinks.
+     - The load mirror's common source opens with EN, and every trim switch is gated by EN.
+   * - The edge at mid codes was 0.8% earlier at 4 V than at 2 V.
+     - The comparator delay grows as the input slope falls, which acts as an offset.
+     - Five fixed trim units, and the rest of the amplitude dependence is left to TRIM.

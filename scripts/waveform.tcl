@@ -1,0 +1,155 @@
+# Waveform tables and energy integration
+
+namespace eval waveform {}
+
+# Read a table that ngspice wrote with wr_singlescale and wr_vecnames
+proc waveform::read_table {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "$path holds fewer than two samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2 || [string is double -strict [lindex $names 0]]} {
+        error "$path has no header of vector names"
+    }
+    set columns [lrepeat $width {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "$path line $number has [llength $values] values, not $width"
+        }
+        for {set index 0} {$index < $width} {incr index} {
+            set value [lindex $values $index]
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+            lset columns $index [linsert [lindex $columns $index] end $value]
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table [string tolower $name] $column
+    }
+    set times [lindex $columns 0]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] < [lindex $times $index-1]} {
+            error "$path: time runs backwards at line [expr {$index + 2}]"
+        }
+    }
+    dict set table "" [string tolower [lindex $names 0]]
+    return $table
+}
+
+proc waveform::column {table name} {
+    set key [string tolower $name]
+    if {$key eq "" || ![dict exists $table $key]} {
+        error "no vector $name in the table"
+    }
+    return [dict get $table $key]
+}
+
+proc waveform::times {table} {
+    return [column $table [dict get $table ""]]
+}
+
+# Value at a time, by linear interpolation
+proc waveform::at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the run"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + double($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Trapezoidal integral of a sampled signal over a window
+proc waveform::integrate {times values from to} {
+    if {$to <= $from} {
+        error "empty window $from to $to"
+    }
+    set total 0.0
+    set last_time $from
+    set last_value [at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set total [expr {$total + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+        set last_time $time
+        set last_value $value
+    }
+    set end_value [at $times $values $to]
+    return [expr {$total + 0.5 * ($end_value + $last_value) * ($to - $last_time)}]
+}
+
+# Energy of a voltage and a current over a window
+proc waveform::energy {table voltage current from to} {
+    set times [times $table]
+    set product {}
+    foreach v [column $table $voltage] i [column $table $current] {
+        lappend product [expr {$v * $i}]
+    }
+    return [integrate $times $product $from $to]
+}
+
+# First time after a start where a signal crosses a level in one direction
+proc waveform::crossing {times values level direction start} {
+    set last_time {}
+    set last_value {}
+    foreach time $times value $values {
+        if {$time >= $start && $last_time ne ""} {
+            set up [expr {$last_value < $level && $value >= $level}]
+            set down [expr {$last_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                return [expr {$last_time + double($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+            }
+        }
+        set last_time $time
+        set last_value $value
+    }
+    error "no [string map {rise rising fall falling} $direction] crossing of $level after $start"
+}
+
+# Worst of several figures
+proc waveform::worst {values mode} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst of"
+    }
+    switch -- $mode {
+        max {return [tcl::mathfunc::max {*}$values]}
+        min {return [tcl::mathfunc::min {*}$values]}
+        default {error "unknown mode $mode"}
+    }
+}
+
+# Print a figure in the form the sign-off reads
+proc waveform::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,36 @@
+* SLIPH power stage
+
+.subckt sliph_power P N LXF LXB BAT VDD VSS FN FPL FPN SHP SHN SLS SDMP CLAMP
+
+* ground pair, 5 ohm per side
+xground P N VSS sliph_gnd_pair
+
+* flip switch, 1.5 ohm NMOS in parallel with a 6.8 ohm PMOS pair
+xflip LXF N GN GPL GPN CSF VSS sliph_sflip
+xflip_n FN GN VDD BAT VSS sliph_lshift
+xflip_pl FPL GPL CSF VDD VSS sliph_pdrv
+xflip_pn FPN GPN CSF VDD VSS sliph_pdrv
+
+* buck high side, 20 ohm pairs from either terminal
+xhigh_p P LXB GHP CSHP sliph_pswitch
+xhigh_p_drive SHP GHP CSHP VDD VSS sliph_pdrv
+xhigh_n N LXB GHN CSHN sliph_pswitch
+xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv
+
+* buck low side, 9 ohm
+xlow LXB GLS VSS sliph_sls
+xlow_drive SLS GLS VDD BAT VSS sliph_lshift
+
+* damping switch, closes late so that the low-side tail ends on its body diode
+xdamp LXB BAT GDMP CSDMP sliph_pswitch
+xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_slow
+
+* flip inductor clamp, same 20 ohm pair
+xclamp P LXF GCL CSCL sliph_pswitch
+xclamp_drive CLAMP GCL CSCL VDD VSS sliph_pdrv
+
+* wire load estimates
+cwire_lxb LXB VSS 50f
+cwire_lxf LXF VSS 50f
+
+.ends

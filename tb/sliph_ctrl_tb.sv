@@ -1,0 +1,214 @@
+// Controller self-checking testbench
+
+`timescale 1ns/1ps
+
+module sliph_ctrl_tb;
+
+    localparam logic [2:0] P_CHARGE  = 3'b000;
+    localparam logic [2:0] P_CONVERT = 3'b001;
+    localparam logic [2:0] P_FLIP    = 3'b011;
+    localparam logic [2:0] N_CHARGE  = 3'b100;
+    localparam logic [2:0] N_CONVERT = 3'b101;
+    localparam logic [2:0] N_FLIP    = 3'b111;
+
+    logic reset_n = 1'b1;
+    logic pkp = 0, pkn = 0, zcp = 0, zcn = 0, above = 0;
+    logic ton_done = 0, toff_done = 0, tflip_done = 0;
+    wire  mode_trigger, mode_clock;
+    wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip;
+    wire  [2:0] state;
+
+    sliph_ctrl dut (.*);
+
+    // Analog clock hold: rises with the trigger, falls about 90 ns after it
+    assign #(0.5, 90) mode_clock = mode_trigger;
+
+    integer failures = 0;
+    integer reset_unknowns = 0;
+    integer checks = 0;
+    integer cycles = 0;
+    integer pulses = 0;
+    integer seed = 20261220;
+    logic [2:0] expected;
+    logic early;
+
+    // Report a failed check
+    task automatic check(input logic condition, input string what);
+        checks++;
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL at %t: %s (state %b)", $time, what, state);
+        end
+    endtask
+
+    // Timers as the on-time generator behaves
+    always @(posedge ton) begin
+        #(150 + $urandom(seed) % 1000);
+        if (ton) ton_done = 1'b1;
+    end
+    always @(negedge ton) #2 ton_done = 1'b0;
+    always @(posedge sls) begin
+        #(20 + $urandom(seed) % 20);
+        if (sls) toff_done = 1'b1;
+    end
+    always @(negedge sls) #2 toff_done = 1'b0;
+    always @(negedge tflip) #2 tflip_done = 1'b0;
+
+    // Switch rules that hold at every instant
+    always @(shp or shn or sls or sdmp or flip_on or fpn or clamp) begin
+        #0.01;
+        if (reset_n === 1'b1) begin
+            check(!(shp && sdmp), "SHP and SDMP on together");
+            check(!(shn && sdmp), "SHN and SDMP on together");
+            check(!(sls && (shp || shn)), "SLS on with a high-side switch");
+            check(!(shp && shn), "SHP and SHN on together");
+            check(!(clamp && flip_on), "LF clamp on during a flip");
+        end
+    end
+
+    // Count buck pulses
+    always @(posedge shp or posedge shn) pulses++;
+
+    // Outputs that must be known
+    function automatic integer unknown_outputs();
+        logic [16:0] outputs;
+        outputs = {flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, state};
+        return $countbits(outputs, 1'bx, 1'bz);
+    endfunction
+
+    // Wait for a mode with a bound
+    task automatic wait_mode(input logic [2:0] mode, input integer limit, input string what);
+        integer waited;
+        waited = 0;
+        while (state !== mode && waited < limit) begin
+            #10;
+            waited += 10;
+        end
+        check(state === mode, what);
+    endtask
+
+    // One charge phase ended by its peak
+    task automatic charge(input logic side, input logic early_high);
+        check(side ? armn : armp, "peak detector armed in charge");
+        check(!flip_on, "SFLIP NMOS and LXF half off in charge");
+        check(fpn === side, "N-side half on only in N charge");
+        check(clamp === !side, "LF clamp on only in P charge");
+        check(sdmp, "SDMP clamps LXB while idle");
+        #(1000 + $urandom(seed) % 2000);
+        above = $urandom(seed) % 3 != 0;
+        // A comparator already past its trip point when the flip starts
+        if (early_high) begin
+            if (side) zcn = 1'b1; else zcp = 1'b1;
+        end
+        if (side) pkn = 1'b1; else pkp = 1'b1;
+        expected = above ? (side ? N_CONVERT : P_CONVERT) : (side ? N_FLIP : P_FLIP);
+        #5;
+        check(state === expected, "peak moves charge to convert or flip");
+        check(!armp && !armn, "peak detectors disarmed after the peak");
+        #20;
+        pkp = 1'b0;
+        pkn = 1'b0;
+    endtask
+
+    // Buck pulses until the level falls below VR
+    task automatic convert(input logic side);
+        integer count;
+        integer limit;
+        count = 0;
+        limit = 3 + $urandom(seed) % 12;
+        check(fast, "level detector fast in convert");
+        while (state === (side ? N_CONVERT : P_CONVERT) && count < 40) begin
+            @(posedge toff_done or state);
+            if (toff_done) begin
+                count++;
+                if (count >= limit) above = 1'b0;
+            end
+            #1;
+        end
+        wait_mode(side ? N_FLIP : P_FLIP, 5000, "convert ends in a flip");
+        check(count == limit, "convert stops at the first off-time with the level below VR");
+    endtask
+
+    // One flip ended by the ZCD or the timeout
+    task automatic flip(input logic side, input logic early_high, input logic timeout);
+        check(flip_on && fpn, "SFLIP on in a flip");
+        check(side ? enzn : enzp, "ZCD enabled in a flip");
+        check(tflip, "flip timeout running");
+        if (early_high) begin
+            #50;
+            check(flip_on, "a ZCD high at flip entry does not end the flip");
+            if (side) zcn = 1'b0; else zcp = 1'b0;
+        end
+        #(1500 + $urandom(seed) % 800);
+        if (timeout) begin
+            tflip_done = 1'b1;
+        end else begin
+            if (side) zcn = 1'b1; else zcp = 1'b1;
+        end
+        #0.5;
+        check(!flip_on, "flip switches open on the ending edge");
+        check(fpn === !side, "N-side half stays on after P_FLIP only");
+        check(clamp === side, "LF clamp closes as N_FLIP ends");
+        #5;
+        check(state === (side ? P_CHARGE : N_CHARGE), "flip ends in the other charge");
+        #30;
+        zcp = 1'b0;
+        zcn = 1'b0;
+    endtask
+
+    initial begin
+        $timeformat(-9, 1, " ns", 12);
+
+        // Reset test
+        // Hold reset longer than the clock hold, as the macro needs
+        #1 reset_n = 1'b0;
+        #300;
+        reset_unknowns = unknown_outputs();
+        check(reset_unknowns == 0, "no unknown output in reset");
+        check(state === P_CHARGE, "reset gives P_CHARGE");
+        check({flip_on, fpn, shp, shn, sls, sdmp, clamp} === 7'b0, "reset opens every switch");
+        check({armp, armn, enzp, enzn, ton, tflip} === 6'b0, "reset disables detectors and timers");
+        #20 reset_n = 1'b1;
+        #20;
+        reset_unknowns += unknown_outputs();
+
+        // Vibration cycles
+        repeat (40) begin
+            early = $urandom(seed) % 4 == 0;
+            charge(1'b0, early);
+            if (state === P_CONVERT) convert(1'b0);
+            flip(1'b0, early, $urandom(seed) % 5 == 0);
+            early = $urandom(seed) % 4 == 0;
+            charge(1'b1, early);
+            if (state === N_CONVERT) convert(1'b1);
+            flip(1'b1, early, $urandom(seed) % 5 == 0);
+            cycles++;
+        end
+
+        // Reset in the middle of a convert
+        above = 1'b1;
+        charge(1'b0, 1'b0);
+        if (state === P_CONVERT) begin
+            #100 reset_n = 1'b0;
+            #5;
+            check({flip_on, fpn, shp, shn, sls, sdmp, clamp} === 7'b0, "reset in convert opens every switch");
+            check(state === P_CHARGE, "reset in convert gives P_CHARGE");
+            #300 reset_n = 1'b1;
+        end
+
+        $display("sliph_ctrl_tb: %0d cycles, %0d pulses, %0d checks", cycles, pulses, checks);
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+    // Bound the run
+    initial begin
+        #50ms;
+        $display("FAIL: the bench timed out");
+        $display("failures = %0d", failures + 1);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+endmodule
