@@ -12,7 +12,7 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 .param trim_n = 8
 .ic v(p) = {1.13 * vdd} v(n) = 0 v(lxf) = {1.13 * vdd}
 
-.tran 1u 1.1m 0 2u
+.tran 1u 1.1m 0 500n
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2)
 
 .control
@@ -35,8 +35,9 @@ let lb_max_ma = lb_max * 1e3
 print lb_min_ma lb_max_ma lxb_max lxb_min
 
 * Table for the energy integration
-let window_from = t_convert - 1e-6
-let window_to = t_flip + 1e-6
+* The window closes as P_FLIP starts, because the flip moves CP's energy into LF.
+let window_from = t_convert - 1e-7
+let window_to = t_flip
 echo "convert_window $&window_from $&window_to" > convert_window.txt
 set wr_singlescale
 set wr_vecnames

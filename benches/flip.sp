@@ -4,7 +4,7 @@ SLIPH flip bench: one P_FLIP from a real peak
 
 * Reach the peak just after the 0.7 ms blanking
 * The source current is at its crest at t = 0, so V(P) peaks near 0.85 ms at about
-* the starting level plus 0.45 V. Both flip levels lie below VR, so pkp goes
+* the starting level plus 0.8 V. Both flip levels lie below VR, so pkp goes
 * straight to P_FLIP.
 .param vflip = 3.3
 .param source_phase = 90
@@ -12,9 +12,9 @@ SLIPH flip bench: one P_FLIP from a real peak
 .param phase_code = 8
 .param trim_p = 8
 .param trim_n = 8
-.ic v(p) = {vflip - 0.45} v(n) = 0 v(lxf) = {vflip - 0.45}
+.ic v(p) = {vflip - 0.8} v(n) = 0 v(lxf) = {vflip - 0.8}
 
-.tran 1u 1.2m 0 2u
+.tran 1u 1.2m 0 1u
 .save v(p) v(n) v(lxf) v(state0) v(state1) v(state2) i(vlf)
 
 .control

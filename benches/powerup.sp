@@ -14,7 +14,7 @@ SLIPH power-up bench: reset released while V(P) falls from a discharged CP
 .param trim_n = 8
 .ic v(p) = 0 v(n) = 0 v(lxf) = 0
 
-.tran 1u 4.5m 0 2u
+.tran 1u 4.5m 0 1u
 .save v(p) v(n) v(state0) v(state1) v(state2)
 
 .control

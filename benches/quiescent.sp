@@ -13,7 +13,7 @@ SLIPH quiescent bench: charge mode, every supply charged to the battery
 .param trim_n = 8
 .ic v(p) = {0.952 * vdd} v(n) = 0 v(lxf) = {0.952 * vdd}
 
-.tran 1u 1.0m 0 2u
+.tran 1u 1.0m 0 1u
 .save v(p) v(bat_cell) i(vbat) i(vvdd) v(state0) v(state1) v(state2)
 
 .control

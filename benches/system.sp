@@ -11,7 +11,7 @@ SLIPH system bench: four vibration periods into the battery
 .param trim_n = 8
 .ic v(p) = {0.952 * vdd} v(n) = 0 v(lxf) = {0.952 * vdd}
 
-.tran 1u 17.857m 0 2u
+.tran 1u 17.857m 0 1u
 .save v(p) v(n) v(lxf) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vlb) i(vlf) v(state0) v(state1) v(state2)
 
 .control

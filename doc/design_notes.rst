@@ -106,3 +106,34 @@ Zero-crossing detector
    * - The edge at mid codes was 0.8% earlier at 4 V than at 2 V.
      - The comparator delay grows as the input slope falls, which acts as an offset.
      - Five fixed trim units, and the rest of the amplitude dependence is left to TRIM.
+
+Whole-circuit simulation
+------------------------
+
+The whole circuit holds about 1,240 transistors and 5,400 circuit equations, and ngspice spends about 40 ms on each time point. The failures below were met on the ``flip`` bench at typical (P at 2.36 V when the peak is detected) and on debug copies of it that saved the controller's inner nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 1.2 ms bench took more than 8 minutes for its first 50 us.
+     - A print step of 20 ns also capped the time step at 20 ns.
+     - The decks give a print step of 1 us and an explicit step ceiling.
+   * - With a 10 us step ceiling the mode register changed state at about 60 us, long before any trigger, and at the first peak it skipped P_FLIP or landed in the unused code 010.
+     - The kit's flip-flops lost or gained state inside large steps. ngspice's default truncation tolerances (trtol 7, chgtol 1e-14) do not see the femtocoulomb charges of the cells' inner nodes, so steps that held a whole trigger pulse, or a step cut short after a failed attempt, were accepted.
+     - ``trtol = 1`` and ``chgtol = 1e-16`` in the harness, and a step ceiling of 1 us. With them the flip bench completes (see the attempts below). A 2 us ceiling still failed.
+   * - A mode register bit failed to capture on a clean 2 ns trigger edge in a debug deck of the controller alone.
+     - The same tolerance problem, seen without the analog blocks.
+     - The same options. The controller alone then captured both edges of a P_FLIP.
+
+Attempts on the power row
+-------------------------
+
+The power row at typical is not met yet. Each attempt below changed the design or the simulation and was run on the ``flip`` bench, which must pass before a four-period system run can.
+
+1. Default integration, 10 us step ceiling. The mode register left P_CHARGE at about 60 us with no trigger, and at the first peak it went straight to N_CHARGE or to the unused code 010. No flip was completed, so the system run could not deliver power.
+2. Schmitt triggers on the four detector outputs (``sliph_schmitt``), an analog clock hold on the mode register clock (``sliph_clock_hold``, about 90 ns at typical), and a 2 us step ceiling. A slow ramp on pkp no longer left the register uncaptured in the controller-only deck, but the whole circuit still lost register state at the first peak.
+3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. The convert bench with a 0.2 us ceiling ran for more than 14 CPU minutes on one convert phase without finishing, and the four-period system run would take over an hour at this cost.

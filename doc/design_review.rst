@@ -39,12 +39,12 @@ Serious findings
      - Reset released while V(P) falls can start a flip with the ZCD already past its trip point, so no edge ever ends the flip.
      - serious
      - A ZCD is armed only after its output is seen on the pre-crossing side, and a 3 us timeout ends any flip.
-     - controller (arming latch and timeout); a power-up run from a discharged CP is not built yet and is listed in the open items
+     - controller bench (a ZCD output high at flip entry, and the timeout); the ``powerup`` bench starts from a discharged CP and releases reset while P falls, and is run by hand (``signoff sim signoff/sliph.toml powerup``) because the whole-circuit runs are not reliable yet
    * - R6
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
      - One system bench per corner prints power and the model error. Faults aim at the block benches.
-     - ``system`` bench (prints its CPU time)
+     - ``system`` bench (prints its own run time); the whole-circuit cost proved higher than planned, about 40 ms a time point, see the design notes
 
 Minor findings
 --------------
@@ -91,16 +91,16 @@ Second review
      - After N_FLIP nothing clamps LXF. When the tail current stops, LF rings with the few picofarads at LXF towards 6.9 V, and a flip ended by the timeout leaves reverse current with no path.
      - serious
      - A back-to-back PMOS clamp across LF (P to LXF) closes as SFLIP opens after N_FLIP, on timeout too, and holds until the next P_FLIP.
-     - ``system`` bench (prints the highest node voltage)
+     - ``system`` bench (prints the highest node voltage); the ``flip`` bench prints the LXF range after a P_FLIP (-0.52 to 3.12 V at typical)
    * - S2
      - The ZCD's capacitive nodes have no DC path, so leakage moves M and the edge within a second while every bench, lasting at most 18 ms, passes.
      - serious
-     - See the open items for what the ZCD has now.
-     - listed in the open items until a recovery bench exists
+     - P', N' and M have res_xhigh_po dividers matched to their capacitive ratios.
+     - the ``zcd`` block bench starts M from a wrong charge and prints the error left after 3 ms (6 mV at typical); it is not a signed-off row yet and stands in the open items
    * - S3
      - A trim that minimises the edge error puts half the dies late, and one amplitude cannot separate RC error from offset.
      - serious
-     - The trim targets an edge 4% early and measures at two amplitudes.
+     - The trim targets an edge 4% early and measures at 2.0 and 4.0 V, and any late edge counts as a 100% error.
      - ``trim`` bench
    * - S4
      - The controller has no clock, so a flow without constraints finds no register path and both slack rows pass at any derate.
