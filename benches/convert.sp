@@ -12,7 +12,7 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 .param trim_n = 8
 .ic v(p) = {1.13 * vdd} v(n) = 0 v(lxf) = {1.13 * vdd}
 
-.tran 1u 1.1m 0 500n
+.tran 1u 1.1m 0 200n
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2)
 
 .control

@@ -64,7 +64,8 @@ rtn3 tn3_drive tn3 1k
 * controller missed clock edges, or changed state with no clock, after long
 * quiet stretches taken in large steps. A tighter charge tolerance and trtol = 1
 * make the step control follow the cells' internal nodes. The decks also cap the
-* step at 1 us, because 2 us steps still lost state at the first flip.
+* step, at 1 us where a flip is the busiest part and at 0.2 us for a convert,
+* because larger ceilings still lost register state.
 .options trtol=1 chgtol=1e-16
 
 * State outputs into a tester input
