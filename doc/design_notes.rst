@@ -13,7 +13,7 @@ Controller
    * - Failure
      - Cause
      - Fix
-   * - Integration helpers gave wrong crossings (0 instead of 0.5) in the waveform tests.
+   * - The integration procedures gave wrong crossings (0 instead of 0.5) in the waveform tests.
      - Tcl integer division in the interpolation.
      - Interpolate in floating point. The ``crossing`` tests catch it.
    * - The mapped controller ended a flip at once when the ZCD output was already high at flip entry, while the RTL did not (``make logic``, mapped netlist).
@@ -136,4 +136,18 @@ The power row at typical is not met yet. Each attempt below changed the design o
 
 1. Default integration, 10 us step ceiling. The mode register left P_CHARGE at about 60 us with no trigger, and at the first peak it went straight to N_CHARGE or to the unused code 010. No flip was completed, so the system run could not deliver power.
 2. Schmitt triggers on the four detector outputs (``sliph_schmitt``), an analog clock hold on the mode register clock (``sliph_clock_hold``, about 90 ns at typical), and a 2 us step ceiling. A slow ramp on pkp no longer left the register uncaptured in the controller-only deck, but the whole circuit still lost register state at the first peak.
-3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. The convert bench with a 0.2 us ceiling ran for more than 14 CPU minutes on one convert phase without finishing, and the four-period system run would take over an hour at this cost.
+3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. With a 1 us ceiling the flip bench also completed at slow from 3.20 V (0.855), but at slow from 2.0 V and at fast no flip completed within the run. The convert bench completed one convert phase at typical with a 0.2 us ceiling, from 4.28 V down to 3.63 V, in 1.8 us with a peak LB current of 6.6 mA and no reverse current beyond 0.01 mA. Its energy ratio was first printed as 26.5% because the integration window ran 1 us into the following flip. Recomputed from the same table with the window ending at P_FLIP, it was about 89%. With a 0.5 us ceiling the same convert phase stalled after a few pulses. At this cost a four-period system run takes more than an hour, so the sign-off run bounds it at 45 minutes and the power row stays open.
+
+Convert bench
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The energy ratio of one convert phase read 26.5%.
+     - The integration window ran 1 us past the start of P_FLIP, and the flip moves CP's energy into LF.
+     - The window now closes as P_FLIP starts.

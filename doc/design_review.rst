@@ -39,7 +39,7 @@ Serious findings
      - Reset released while V(P) falls can start a flip with the ZCD already past its trip point, so no edge ever ends the flip.
      - serious
      - A ZCD is armed only after its output is seen on the pre-crossing side, and a 3 us timeout ends any flip.
-     - controller bench (a ZCD output high at flip entry, and the timeout); the ``powerup`` bench starts from a discharged CP and releases reset while P falls, and is run by hand (``signoff sim signoff/sliph.toml powerup``) because the whole-circuit runs are not reliable yet
+     - controller bench (a ZCD output high at flip entry, and the timeout); the ``powerup`` bench starts from a discharged CP and releases reset while P falls (``signoff sim signoff/sliph.toml powerup``); it has not been run yet, because the whole-circuit runs are not reliable yet
    * - R6
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
