@@ -91,7 +91,7 @@ Second review
      - After N_FLIP nothing clamps LXF. When the tail current stops, LF rings with the few picofarads at LXF towards 6.9 V, and a flip ended by the timeout leaves reverse current with no path.
      - serious
      - A back-to-back PMOS clamp across LF (P to LXF) closes as SFLIP opens after N_FLIP, on timeout too, and holds until the next P_FLIP.
-     - ``system`` bench (prints the highest node voltage); the ``flip`` bench prints the LXF range after a P_FLIP (-0.52 to 3.12 V at typical)
+     - ``system`` bench (prints the highest node voltage); the ``flip`` bench prints the LXF range during and after a P_FLIP (-0.52 to 3.85 V at typical from 3.19 V, ``make test``)
    * - S2
      - The ZCD's capacitive nodes have no DC path, so leakage moves M and the edge within a second while every bench, lasting at most 18 ms, passes.
      - serious

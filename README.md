@@ -22,25 +22,24 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-Every figure below comes from a schematic netlist (no block is drawn yet) and names the run that made it. The typical corner is tt, 3.3 V battery, 1.8 V logic, 27 C.
+Every figure below comes from schematic netlists (no block is drawn yet) at the typical corner (tt, 3.3 V battery, 1.8 V logic, 27 C) unless a corner is named. The sign-off figures come from the clean-clone `make test` runs of 2026-12-20 (`signoff run signoff/sliph.toml`, folder `build/signoff/sliph/spec`). The block figures come from `signoff sim signoff/sliph.toml BENCH --corner CORNER` runs of the same day.
 
-| Figure | Value at typical | Run |
+| Figure | Value | Run |
 |---|---|---|
-| Power into the battery | not measured: the whole-circuit run does not complete a cycle (see Status) | `make system` |
-| Flip efficiency, power stage alone, 3.3 V | 0.897 | `signoff sim signoff/sliph.toml power --corner tt` |
-| Flip efficiency, whole macro | not measured (see Status) | `signoff sim signoff/sliph.toml flip --corner tt` |
-| Conversion efficiency | not measured (see Status) | `signoff sim signoff/sliph.toml convert --corner tt` |
-| Quiescent power in charge mode | QUIESCENT_UW uW | `signoff sim signoff/sliph.toml quiescent --corner tt` |
-| Peak-detection lag, 3 sigma of 20 samples | 14.20% of the half period | `signoff sim signoff/sliph.toml peak --corner tt --samples 20` |
-| ZCD error after trim, 3 sigma of 3 samples | 4.75% of the half resonance period | `signoff sim signoff/sliph.toml trim --corner tt --samples 3` |
+| Power into the battery | not measured: the four-period run stops at its 30-minute bound (see Status) | `make test`, bench `system` |
+| Flip efficiency, whole macro, from 3.19 V | 0.898 (slow, from 3.20 V: 0.855) | `make test`, bench `flip`, vflip 3.3 |
+| Flip efficiency, whole macro, from 2.0 V and at fast | no flip completed within the run | `make test`, bench `flip` |
+| Highest LXF during and after a P_FLIP | 3.85 V | `make test`, bench `flip`, vflip 3.3 |
+| Conversion efficiency of one convert phase | 89.6% (slow 88.5%, fast 84.2%) | `make test`, bench `convert` |
+| Energy taken from CP in that phase | 30.9 nJ, from 4.28 V to 3.63 V in 1.82 us | `make test`, bench `convert` |
+| Most negative and highest LB current in that phase | -0.01 mA and 6.6 mA | `make test`, bench `convert` |
+| Quiescent power in charge mode | 0.357 uW | `make test`, bench `quiescent` |
+| Peak-detection lag, 3 sigma of 20 mismatch samples | 14.2% of the half period (mean 11.4%, worst sample 13.2%) | `make test`, bench `peak` |
+| ZCD error after trim, 3 sigma of 3 samples | 4.75% of the half resonance period | `signoff sim ... trim --corner tt --samples 3` |
 | ZCD error at mid codes, 3 sigma of 3 samples | 4.15% | same run |
-| On-time generator loop phase margin | 77.9 deg | `signoff sim signoff/sliph.toml vot_loop --corner tt` |
-| Highest node voltage in a flip (LXF, power stage alone) | 3.96 V | `signoff sim signoff/sliph.toml power --corner tt` |
-| Controller bench failures, RTL and mapped netlist | 0 | `make logic` |
-
-## Status
-
-The blocks work on their own benches at typical. The whole circuit does not yet run through a vibration cycle in ngspice. In long runs the kit's flip-flops in the controller miss clock edges, or change state with no clock edge, when ngspice takes large steps through the quiet part of the cycle. Three attempts are recorded in `doc/design_notes.rst`, each with what it changed and what was seen. Until a run completes, the power, flip, convert and model rows stand in `signoff/pending` with their reasons, and so does every part of the specification that is not built yet.
+| On-time generator loop phase margin | 77.9 deg (slow 84.0, fast 75.6) | `make test`, bench `vot_loop` |
+| Flip efficiency, power stage alone, timed flip from 3.3 V | 0.897, with 74 pJ of gate energy a buck pulse and 3.7 nA off-state leakage at 4.8 V | `signoff sim signoff/sliph.toml power --corner tt` |
+| Controller bench failures, RTL and mapped netlist | 0 of 7,611 and 0 of 7,679 checks | `make logic` |
 
 ## Tools
 
