@@ -35,8 +35,8 @@ Every figure below comes from schematic netlists (no block is drawn yet) at the 
 | Most negative and highest LB current in that phase | -0.01 mA and 6.6 mA | `make test`, bench `convert` |
 | Quiescent power in charge mode | 0.357 uW | `make test`, bench `quiescent` |
 | Peak-detection lag, 3 sigma of 20 mismatch samples | 14.2% of the half period (mean 11.4%, worst sample 13.2%) | `make test`, bench `peak` |
-| ZCD error after trim, 3 sigma of 3 samples | 4.75% of the half resonance period | `signoff sim ... trim --corner tt --samples 3` |
-| ZCD error at mid codes, 3 sigma of 3 samples | 4.15% | same run |
+| ZCD error after trim, 3 sigma of 20 mismatch samples | 4.78% of the half resonance period (PHASE 8, TRIM codes 8 to 13) | `signoff sim signoff/sliph.toml trim --corner tt --samples 20` |
+| ZCD error at mid codes, 3 sigma of 20 samples | 4.73% | same run |
 | On-time generator loop phase margin | 77.9 deg (slow 84.0, fast 75.6) | `make test`, bench `vot_loop` |
 | Flip efficiency, power stage alone, timed flip from 3.3 V | 0.897, with 74 pJ of gate energy a buck pulse and 3.7 nA off-state leakage at 4.8 V | `signoff sim signoff/sliph.toml power --corner tt` |
 | Controller bench failures, RTL and mapped netlist | 0 of 7,611 and 0 of 7,679 checks | `make logic` |
