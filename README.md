@@ -26,7 +26,8 @@ Every figure below comes from schematic netlists (no block is drawn yet) at the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Power into the battery | not measured: the four-period run stops at its 30-minute bound (see Status) | `make test`, bench `system` |
+| Power into the battery | -0.29 uW: the cycle stops after the first N-side peak (see Status) | `system` deck run by ngspice alone to its end (74 min), outside the sign-off's 30-minute bound |
+| Highest node in that run | LXB at 6.57 V during the first P_CONVERT, with 2.59 mA of reverse LB current | same run |
 | Flip efficiency, whole macro, from 3.19 V | 0.898 (slow, from 3.20 V: 0.855) | `make test`, bench `flip`, vflip 3.3 |
 | Flip efficiency, whole macro, from 2.0 V and at fast | no flip completed within the run | `make test`, bench `flip` |
 | Highest LXF during and after a P_FLIP | 3.85 V | `make test`, bench `flip`, vflip 3.3 |
