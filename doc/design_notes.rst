@@ -13,9 +13,9 @@ Controller
    * - Failure
      - Cause
      - Fix
-   * - The integration procedures gave wrong crossings (0 instead of 0.5) in the waveform tests.
+   * - Interpolation between integer samples gave 0 instead of 0.5 in the waveform tests.
      - Tcl integer division in the interpolation.
-     - Interpolate in floating point. The ``crossing`` tests catch it.
+     - Interpolate in floating point. The ``at-integer`` test catches it.
    * - The mapped controller ended a flip at once when the ZCD output was already high at flip entry, while the RTL did not (``make logic``, mapped netlist).
      - Yosys built the arming latch from a plain latch whose data and enable both followed the flip signal, so it raced at flip entry.
      - The arming latch is the kit's resettable latch, cleared outside flips and opened only by a low ZCD output.

@@ -119,36 +119,6 @@ proc waveform::energy {table voltage current from to} {
     return [integrate $times $product $from $to]
 }
 
-# First time after a start where a signal crosses a level in one direction
-proc waveform::crossing {times values level direction start} {
-    set last_time {}
-    set last_value {}
-    foreach time $times value $values {
-        if {$time >= $start && $last_time ne ""} {
-            set up [expr {$last_value < $level && $value >= $level}]
-            set down [expr {$last_value > $level && $value <= $level}]
-            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-                return [expr {$last_time + double($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
-            }
-        }
-        set last_time $time
-        set last_value $value
-    }
-    error "no [string map {rise rising fall falling} $direction] crossing of $level after $start"
-}
-
-# Worst of several figures
-proc waveform::worst {values mode} {
-    if {[llength $values] == 0} {
-        error "no values to pick the worst of"
-    }
-    switch -- $mode {
-        max {return [tcl::mathfunc::max {*}$values]}
-        min {return [tcl::mathfunc::min {*}$values]}
-        default {error "unknown mode $mode"}
-    }
-}
-
 # Print a figure in the form the sign-off reads
 proc waveform::figure {name value} {
     puts [format "%s = %.6g" $name $value]

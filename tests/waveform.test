@@ -45,39 +45,14 @@ test energy-missing-vector {a vector that the table lacks fails} -body {
     waveform::energy $table v(bat) i(vvdd) 0 1e-3
 } -returnCodes error -result {no vector i(vvdd) in the table}
 
-# Crossings
-test crossing-rise {rising crossing by interpolation} -body {
-    waveform::crossing {0 1 2 3} {0 2 0 2} 1 rise 0
+# Interpolation with integer samples
+test at-integer {integer samples interpolate in floating point} -body {
+    waveform::at {0 2} {0 1} 1
 } -result 0.5
 
-test crossing-fall {falling crossing after a start} -body {
-    waveform::crossing {0 1 2 3} {0 2 0 2} 1 fall 0
-} -result 1.5
-
-test crossing-none {no crossing fails} -body {
-    waveform::crossing {0 1 2} {0 0.5 0.2} 1 rise 0
-} -returnCodes error -match glob -result {no rising crossing*}
-
-# Worst of unequal values, in both orders
-test worst-max-ascending {largest last} -body {
-    waveform::worst {1.0 2.5 4.0} max
-} -result 4.0
-
-test worst-max-descending {largest first} -body {
-    waveform::worst {4.0 2.5 1.0} max
-} -result 4.0
-
-test worst-min-ascending {smallest first} -body {
-    waveform::worst {0.7 0.9 0.8} min
-} -result 0.7
-
-test worst-min-descending {smallest last} -body {
-    waveform::worst {0.9 0.8 0.7} min
-} -result 0.7
-
-test worst-empty {no values fails} -body {
-    waveform::worst {} max
-} -returnCodes error -result {no values to pick the worst of}
+test at-outside {a time past the run fails} -body {
+    waveform::at {0 2} {0 1} 3
+} -returnCodes error -match glob -result {time 3 lies outside*}
 
 # Broken inputs
 test read-missing {a missing file fails} -body {
