@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the blocks were designed, with its cause and its fix. The run named in each entry is the one that showed the failure.
+Each entry is a failure met while the blocks were designed, with its cause and its fix. Unless an entry names another run, it was seen on the block's own bench (schematic netlist) at the typical corner.
 
 Controller
 ----------

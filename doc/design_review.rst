@@ -96,7 +96,7 @@ Second review
      - The ZCD's capacitive nodes have no DC path, so leakage moves M and the edge within a second while every bench, lasting at most 18 ms, passes.
      - serious
      - P', N' and M have res_xhigh_po dividers matched to their capacitive ratios.
-     - the ``zcd`` block bench starts M from a wrong charge and prints the error left after 3 ms (6 mV at typical); it is not a signed-off row yet and stands in the open items
+     - the ``zcd`` block bench starts M from a wrong charge and prints the error left after 3 ms (6 mV at typical, schematic, on the ``zcd`` bench run while the block was designed); it is not a signed-off row yet and stands in the open items
    * - S3
      - A trim that minimises the edge error puts half the dies late, and one amplitude cannot separate RC error from offset.
      - serious
