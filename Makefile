@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-RTL := rtl/sliph_delay.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
+RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
 
 .PHONY: all netlists ctrl logic system tests signoff test clean
 
@@ -23,12 +23,20 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
 # Synthesise the controller and write its SPICE netlist
-ctrl: build/ctrl/sliph_ctrl.spice
+ctrl: build/ctrl/sliph_ctrl.spice build/ctrl/sliph_ctrl_cosim.vvp
 
 build/ctrl/sliph_ctrl.spice: $(RTL) synth/synth.tcl scripts/ctrl_netlist.tcl
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c synth/synth.tcl
 	tclsh scripts/ctrl_netlist.tcl build/ctrl/sliph_ctrl.json $(KIT_CELLS) $@
+
+# Write the event-driven view and build its Icarus image
+build/ctrl/sliph_ctrl_cosim.v: build/ctrl/sliph_ctrl.spice scripts/ctrl_cosim.tcl
+	tclsh scripts/ctrl_cosim.tcl build/ctrl/sliph_ctrl.json build/ctrl '$$ROOT/build/ctrl/sliph_ctrl_cosim.vvp'
+
+build/ctrl/sliph_ctrl_cosim.vvp: build/ctrl/sliph_ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sliph_ctrl_cosim -o $@ \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/ctrl/sliph_ctrl.v $<
 
 # Controller bench on the RTL and on the mapped netlist
 logic: build/ctrl/sliph_ctrl.spice

@@ -1,6 +1,10 @@
 SLIPH convert bench: one P_CONVERT from the steady-state peak
 
+.include ../build/ctrl/sliph_ctrl_event.spice
 .include harness.spice
+
+* The controller runs event-driven, so the matrix is solved by KLU
+.options klu
 
 * Reach the steady-state peak just after the 0.7 ms blanking
 * V(P) starts at 1.13 VBAT and peaks near 0.85 ms at about 1.31 VBAT, the

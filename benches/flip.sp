@@ -1,6 +1,10 @@
 SLIPH flip bench: one P_FLIP from a real peak
 
+.include ../build/ctrl/sliph_ctrl_event.spice
 .include harness.spice
+
+* The controller runs event-driven, so the matrix is solved by KLU
+.options klu
 
 * Reach the peak just after the 0.7 ms blanking
 * The source current is at its crest at t = 0, so V(P) peaks near 0.85 ms at about
@@ -14,7 +18,7 @@ SLIPH flip bench: one P_FLIP from a real peak
 .param trim_n = 8
 .ic v(p) = {vflip - 0.8} v(n) = 0 v(lxf) = {vflip - 0.8}
 
-.tran 1u 1.2m 0 1u
+.tran 1u 1.8m 0 1u
 .save v(p) v(n) v(lxf) v(state0) v(state1) v(state2) i(vlf)
 
 .control

@@ -59,15 +59,6 @@ rtn1 tn1_drive tn1 1k
 rtn2 tn2_drive tn2 1k
 rtn3 tn3_drive tn3 1k
 
-* Integration accuracy
-* With ngspice's default truncation tolerances the kit's flip-flops in the
-* controller missed clock edges, or changed state with no clock, after long
-* quiet stretches taken in large steps. A tighter charge tolerance and trtol = 1
-* make the step control follow the cells' internal nodes. The decks also cap the
-* step, at 1 us where a flip is the busiest part and at 0.2 us for a convert,
-* because larger ceilings still lost register state.
-.options trtol=1 chgtol=1e-16
-
 * State outputs into a tester input
 cst0 state0 0 5f
 cst1 state1 0 5f

@@ -40,17 +40,29 @@ let trip_ratio_n = vtrip_n / vbat
 meas tran fall_s when v(above)=0.9 fall=1 td=5.29m
 let delay_fast_ns = (fall_s - 5.300005m) * 1e9
 
-* Currents with FAST low, and the divider load on P at 4 V
-meas tran i_vdd avg i(vdd) from=1.0m to=1.5m
-meas tran i_bat avg i(vbattery) from=1.0m to=1.5m
+* Idle currents with FAST low, settled below and above the trip
+meas tran i_vdd_below avg i(vdd) from=0.5m to=1.0m
+meas tran i_bat_below avg i(vbattery) from=0.5m to=1.0m
+meas tran i_vdd_above avg i(vdd) from=1.7m to=2.2m
+meas tran i_bat_above avg i(vbattery) from=1.7m to=2.2m
+let idle_na = -(i_vdd_below + i_bat_below) * 1e9
+let idle_above_na = -(i_vdd_above + i_bat_above) * 1e9
+
+* Charge that the rising trip draws beyond the idle currents
+meas tran trip_time when v(above)=0.9 rise=1
+meas tran q_vdd integ i(vdd) from=1.0m to=1.5m
+meas tran q_bat integ i(vbattery) from=1.0m to=1.5m
+let q_idle = 1e-9 * (idle_na * (trip_time - 1.0m) + idle_above_na * (1.5m - trip_time))
+let trip_charge_pc = (-(q_vdd + q_bat) - q_idle) * 1e12
+
+* Divider load on P at 4 V
 meas tran i_p avg i(vp) from=4.9m to=5.0m
-let i_slow_na = -(i_vdd + i_bat) * 1e9
 let i_div_p_na = -i_p * 1e9
 
 * Node range check against a false operating point
 meas tran d_max max v(xlevel.d)
 meas tran e_max max v(xlevel.e)
 meas tran e_min min v(xlevel.e)
-print trip_ratio_p trip_ratio_n delay_fast_ns i_slow_na i_div_p_na d_max e_max e_min
+print trip_ratio_p trip_ratio_n delay_fast_ns idle_na idle_above_na trip_charge_pc i_div_p_na d_max e_max e_min
 .endc
 .end

@@ -1,6 +1,14 @@
 SLIPH quiescent bench: charge mode, every supply charged to the battery
 
+.include ../build/ctrl/sliph_ctrl_cells.spice
 .include harness.spice
+
+* Integration accuracy for the controller's transistor cells
+* With ngspice's default truncation tolerances the kit's flip-flops missed clock
+* edges, or changed state with no clock, after long quiet stretches taken in large
+* steps. trtol = 1 and a tighter charge tolerance make the step control follow the
+* cells' inner nodes.
+.options klu trtol=1 chgtol=1e-16
 
 * Hold the macro in P_CHARGE
 * The source phase puts the peak near 1.2 ms, so V(P) rises through the whole

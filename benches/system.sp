@@ -1,6 +1,15 @@
 SLIPH system bench: four vibration periods into the battery
 
+.include ../build/ctrl/sliph_ctrl_event.spice
 .include harness.spice
+
+* Integration
+* The controller runs event-driven, so the matrix is solved by KLU. Gear damps the
+* point-to-point ringing that trapezoidal integration leaves on the coils after every
+* switch event. With trtol forced to 1 by the XSPICE devices, a relative tolerance
+* of 2e-3 halves the run time and moves the power figure by less than the spread from
+* one convert phase to the next.
+.options klu method=gear reltol=2e-3
 
 * Start at the end of an N_FLIP
 * P sits at 0.85 VR = 0.952 VBAT, and the source current still flows the old way for about 0.3 ms.
@@ -11,8 +20,9 @@ SLIPH system bench: four vibration periods into the battery
 .param trim_n = 8
 .ic v(p) = {0.952 * vdd} v(n) = 0 v(lxf) = {0.952 * vdd}
 
-.tran 1u 17.857m 0 1u
+.tran 1u 17.857m 0 5u
 .save v(p) v(n) v(lxf) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vlb) i(vlf) v(state0) v(state1) v(state2)
++ v(xdut.xpower.csf) v(xdut.xpower.cshp) v(xdut.xpower.cshn) v(xdut.xpower.csdmp) v(xdut.xpower.cscl)
 
 .control
 run
@@ -23,22 +33,33 @@ meas tran ivdd_avg avg i(vvdd) from=8.929m to=17.857m
 let power_uw = vbat_avg * (ibat_avg + ivdd_avg) * 1e6
 print power_uw
 
-* Highest node and reverse coil current
-meas tran p_max max v(p)
-meas tran n_max max v(n)
-meas tran lxf_max max v(lxf)
-meas tran lxb_max max v(lxb)
-let node_max_v = p_max
-if n_max > node_max_v
-  let node_max_v = n_max
+* Count flips and convert phases in the window
+let points = length(time)
+let late = time[1,points-1] ge 8.929m
+let flipping = v(state1) gt 0.9
+let converting = (v(state0) gt 0.9) * (v(state1) lt 0.9)
+let flip_starts = ((flipping[1,points-1] - flipping[0,points-2]) gt 0.5) * late
+let convert_starts = ((converting[1,points-1] - converting[0,points-2]) gt 0.5) * late
+let flips = mean(flip_starts) * length(flip_starts)
+let converts = mean(convert_starts) * length(convert_starts)
+print flips converts
+
+* Node range and reverse coil current
+let nodes_high = vecmax(v(p))
+let nodes_low = vecmin(v(p))
+foreach node n lxf lxb xdut.xpower.csf xdut.xpower.cshp xdut.xpower.cshn xdut.xpower.csdmp xdut.xpower.cscl
+  let top = vecmax(v($node))
+  let bottom = vecmin(v($node))
+  if top > nodes_high
+    let nodes_high = top
+  end
+  if bottom < nodes_low
+    let nodes_low = bottom
+  end
 end
-if lxf_max > node_max_v
-  let node_max_v = lxf_max
-end
-if lxb_max > node_max_v
-  let node_max_v = lxb_max
-end
-print node_max_v
+let node_max_v = nodes_high
+let node_min_v = nodes_low
+print node_max_v node_min_v
 meas tran lb_min min i(vlb)
 let lb_min_ma = lb_min * 1e3
 print lb_min_ma

@@ -87,12 +87,12 @@ meas tran scaled_end find scaled_error at=3m
 meas tran negative_end find negative_error at=3m
 meas tran shifted_end find shifted_error at=3m
 meas tran middle_end find middle_error at=3m
-meas tran disabled_current avg i(vvddoff) from=2m to=3m
+meas tran idle_current avg i(vvddoff) from=2m to=3m
 let recovery = 1000*max(max(scaled_end, negative_end), max(shifted_end, middle_end))
-let disabled = -1e9*disabled_current
+let idle = -1e9*idle_current
 let start = 1000*start_error
 echo "recovery_start_error_mv = $&start"
 echo "recovery_error_mv = $&recovery"
-echo "disabled_current_na = $&disabled"
+echo "idle_na = $&idle"
 .endc
 .end

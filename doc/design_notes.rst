@@ -83,6 +83,9 @@ Peak and level detectors
    * - The timer fired at 34 us in 2 of 20 samples.
      - Trapezoidal ringing with 5 us steps made the timer node jump 1.5 V in one step.
      - The peak bench integrates with Gear.
+   * - The level detector drew 32 nA in slow mode at fast, against its 20 nA budget (``level`` bench, ``--corner fast``).
+     - About 14 nA of that was crowbar current in the first output buffer while the 5 nA second stage slewed through mid-rail, because the bench averaged across the trip. The settled currents are the designed bias.
+     - One bias unit now limits the first buffer in slow mode and a switch bypasses it in fast mode. The bench prints the settled current below and above the trip: 14.5 and 20.1 nA at fast, 12.4 and 17.8 nA at tt.
 
 Zero-crossing detector
 ----------------------
@@ -106,6 +109,9 @@ Zero-crossing detector
    * - The edge at mid codes was 0.8% earlier at 4 V than at 2 V.
      - The comparator delay grows as the input slope falls, which acts as an offset.
      - Five fixed trim units, and the rest of the amplitude dependence is left to TRIM.
+   * - The disabled detector drew 295 nA at fast (``zcd`` bench, ``--corner fast``).
+     - A pfet_01v8 at L 0.15 leaks about 28 nA/um when off at ff and 70 C, against about 3 pA/um from L 0.25. The four trim-steering NOR gates, two code inverters and the output PMOS each had such a device off.
+     - Those PMOS devices go to L 0.25 (the output PMOS to W 2.2, keeping its W/L). The disabled detector draws 0.28 nA at fast and 0.09 nA at tt, and the edge moves by at most 0.1% of the half period.
 
 Whole-circuit simulation
 ------------------------
@@ -129,14 +135,46 @@ The whole circuit holds about 1,240 transistors and 5,400 circuit equations, and
      - The same tolerance problem, seen without the analog blocks.
      - The same options. The controller alone then captured both edges of a P_FLIP.
 
+Event-driven whole circuit
+--------------------------
+
+The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) now run the controller's mapped netlist inside ngspice through d_cosim and Icarus, with bridges at its pins only (``scripts/ctrl_cosim.tcl`` writes the wrapper and both views). The ``quiescent`` bench keeps the kit's transistor cells. The failures below were met on the ``system`` bench at typical (``signoff sim signoff/sliph.toml system --corner tt``) and on debug copies of its deck that saved more nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The run stopped at 2.399 ms with a time step too small at the SHP gate, as the first P_CONVERT began.
+     - SDMP and SHP were on together, and at the next pulse SHP and SLS. The only dead times were two delay cells in the controller, which have no delay in an event-driven run and about 1.2 ns in silicon, against a turn-off of about 2 ns for a 20 ohm pair. SDMP's driver was also made slow to close on purpose.
+     - Every pswitch driver and level shifter now closes its switch through a turn-on delay (a weak PMOS charging 60 fF) and opens it at once. The ``deadtime`` bench measures 5.7, 12.6 and 3.4 ns from SDMP open to SHP closed, and 6.2, 12.9 and 3.9 ns from SHP open to SLS closed, at tt, slow and fast. SDMP uses the same driver, and the delay cells are gone from the controller.
+   * - The cycle stopped after the first N-side peak, and LXB reached 6.57 V with 2.59 mA of reverse LB current in the first convert (the 74-minute run with the transistor controller).
+     - Not separated in that run. Both came at the instant of the overlap above, which shorted P through the high side and SLS.
+     - With the dead times in the drivers the event-driven run goes through every mode: 4 flips and 4 convert phases in the measured window, 14.1 uW, LXB at most 4.47 V and the LB current never below -7 uA at typical.
+   * - After every P_FLIP the run spent about 20 us in 2 ns steps, about 3,700 time points a flip.
+     - LF rings with the few picofarads at LXF once the flip tail ends, near 10 MHz with a Q near 3,000, because nothing holds LXF in N_CHARGE.
+     - An RC snubber (``sliph_snubber``, 4.4 kohm res_high_po and 5 pF MIM) from LXF to ground damps it within a few cycles. It costs about 90 pJ a flip.
+   * - Trapezoidal integration left point-to-point ringing on the coil currents and the bridge outputs after each switch event, and 7 ms took 765 s.
+     - Trapezoidal integration does not damp modes much faster than the step.
+     - Gear integration in the ``system`` bench. With reltol 2e-3 as well, 7 ms took 220 s and the full run about 10 CPU minutes.
+   * - With ``xtrtol = 7`` (the default truncation tolerance for the analog part) pkn fired 65 us after a P_FLIP, inside its 0.7 ms blanking.
+     - The blanking timer of the peak detector follows the step control. Its cause inside the block is not found yet.
+     - The benches keep trtol at 1, as ngspice sets it with any XSPICE device. The peak detector's sensitivity stands in the open items.
+   * - In the ``powerup`` bench the first flip never ended, and the macro stayed in P_FLIP with every switch open.
+     - With P discharged, pkp fired at P = 0 and started a flip in the wrong direction. The ZCD, already past its trip point, ended it 13 ns later, inside the 90 ns clock hold, so the mode clock stayed high and never gave the register a second edge.
+     - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.
+
 Attempts on the power row
 -------------------------
 
-The power row at typical is not met yet. Each attempt below changed the design or the simulation and was run on the ``flip`` bench, which must pass before a four-period system run can.
+Each attempt below changed the design or the simulation. The first three ran on the ``flip`` bench, which must pass before a four-period system run can. The fourth met the row.
 
 1. Default integration, 10 us step ceiling. The mode register left P_CHARGE at about 60 us with no trigger, and at the first peak it went straight to N_CHARGE or to the unused code 010. No flip was completed, so the system run could not deliver power.
 2. Schmitt triggers on the four detector outputs (``sliph_schmitt``), an analog clock hold on the mode register clock (``sliph_clock_hold``, about 90 ns at typical), and a 2 us step ceiling. A slow ramp on pkp no longer left the register uncaptured in the controller-only deck, but the whole circuit still lost register state at the first peak.
 3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. With a 1 us ceiling the flip bench also completed at slow from 3.20 V (0.855). After its start level was lowered so that the peak lands at the named flip level, it gave 0.898 from 3.19 V at typical in the clean-clone ``make test`` run, but from 2.0 V at typical and slow, and at fast, no flip completed within the run. The convert bench completed one convert phase at typical with a 0.2 us ceiling, from 4.28 V down to 3.63 V, in 1.8 us with a peak LB current of 6.6 mA and no reverse current beyond 0.01 mA. Its energy ratio was first printed as 26.5% because the integration window ran 1 us into the following flip. Recomputed from the same table with the window ending at P_FLIP, it was about 89%. With a 0.5 us ceiling the same convert phase stalled after a few pulses. At this cost a four-period system run takes more than an hour, so the sign-off run stops it at the bench's 30-minute bound and the power row stays open. One system run at typical was let run to its end outside the sign-off (the ``system`` deck as signoff wrote it, ngspice alone, 74 minutes). It printed -0.29 uW over the last two periods: V(P) peaked at 4.31 V at 2.15 ms and V(N) at 4.23 V at 4.39 ms, and no energy reached the battery after that, so the cycle stopped after the first N-side peak. The same run printed LXB at 6.57 V at 2.40 ms and a reverse LB current of 2.59 mA, so the first P_CONVERT also breaks the 5 V node limit. Both are open and listed.
+4. The controller event-driven, dead times in the drivers, the LXF snubber, Gear integration with reltol 2e-3 and a 5 us step ceiling in the ``system`` bench. The four-period run at typical delivered 14.1 uW in 10.3 CPU minutes (``signoff sim signoff/sliph.toml system --corner tt``), with 4 flips and 4 convert phases in the measured window. The same bench gave 15.5 uW at slow and 7.1 uW at fast (``--corner slow`` and ``--corner fast``), but at slow LXB reached 7.07 V and the LB current -0.49 mA at the end of the first convert phase: the last off-time ran past the current zero, SLS opened with reverse current, and LXB flew up until SDMP closed 12.6 ns later. That node fault is listed.
 
 Sign-off configuration
 ----------------------

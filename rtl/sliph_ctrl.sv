@@ -43,7 +43,6 @@ module sliph_ctrl (
     logic       phase_off, stop, conv_end, pulse_on, pulse_off;
     logic       advance, pulse_step, pulse_clear_n;
     logic       pulse_clock;
-    logic       pulse_on_late, pulse_off_late;
 
     assign side    = mode[2];
     assign charge  = ~mode[0];
@@ -86,9 +85,12 @@ module sliph_ctrl (
     // Mode register, clocked by the trigger its mode enables
     // The trigger leaves the controller and comes back as mode_clock through the
     // analog clock hold, which keeps it high for about 90 ns after the mode change
-    // has cut it. Delay gates could only give a nanosecond or two.
+    // has cut it. Delay gates could only give a nanosecond or two. The trigger is
+    // masked while the clock is high, so a trigger that comes within the hold (a
+    // ZCD already past its trip point at flip entry) gives a fresh edge once the
+    // hold ends instead of holding the clock high for ever.
     assign advance = (charge & peak) | conv_end | flip_end;
-    assign mode_trigger = advance;
+    assign mode_trigger = advance & ~mode_clock;
 
     always_ff @(posedge mode_clock or negedge reset_n) begin
         if (!reset_n)
@@ -101,19 +103,16 @@ module sliph_ctrl (
             mode <= {~side, 2'b00};
     end
 
-    // Dead times after SDMP and after the high side open
-    sliph_delay high_side_delay (.a(pulse_on), .x(pulse_on_late));
-    sliph_delay low_side_delay (.a(pulse_off), .x(pulse_off_late));
-
     // Switch drives
-    // The SFLIP NMOS and the LXF-side PMOS half switch together
+    // Dead times come from the drivers, which close a switch several ns after its
+    // command and open it at once. The SFLIP NMOS and the LXF-side PMOS half switch together.
     assign flip_on = reset_n & flip & ~flip_end;
     assign fpn   = reset_n & ((mode == P_FLIP) | (side & ~flip_end));
     assign clamp = reset_n & ((~side & ~mode[1]) | ((mode == N_FLIP) & flip_end));
-    assign shp   = reset_n & ~side & pulse_on & pulse_on_late;
-    assign shn   = reset_n & side & pulse_on & pulse_on_late;
+    assign shp   = reset_n & ~side & pulse_on;
+    assign shn   = reset_n & side & pulse_on;
     // The low side and the off-time timer share one drive
-    assign sls   = reset_n & pulse_off & pulse_off_late;
+    assign sls   = reset_n & pulse_off;
     assign sdmp  = reset_n & ~pulse_on & ~pulse_off;
 
     // Detector and timer enables

@@ -35,7 +35,7 @@ xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS sliph_vot
 xhold mode_trigger mode_clock VDD VSS sliph_clock_hold
 
 xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock mode_trigger flip_on fpn shp shn sls sdmp clamp
-+ armp armn enzp enzn fast ton tflip STATE0 STATE1 STATE2 VDD VSS sliph_ctrl
++ armp armn enzp enzn fast ton tflip STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
 
 * Wire loads between blocks
 * Estimated at 0.2 fF/um over the block-to-block distances of a 300 um macro.

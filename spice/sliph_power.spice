@@ -21,13 +21,18 @@ xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv
 xlow LXB GLS VSS sliph_sls
 xlow_drive SLS GLS VDD BAT VSS sliph_lshift
 
-* damping switch, closes late so that the low-side tail ends on its body diode
+* damping switch
 xdamp LXB BAT GDMP CSDMP sliph_pswitch
-xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_slow
+xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv
 
 * flip inductor clamp, same 20 ohm pair
 xclamp P LXF GCL CSCL sliph_pswitch
 xclamp_drive CLAMP GCL CSCL VDD VSS sliph_pdrv
+
+* LXF snubber
+* LF rings with the LXF node after every P_FLIP tail, with a Q near 3,000, because
+* nothing holds LXF in N_CHARGE. The snubber damps it within a few cycles.
+xsnub LXF VSS sliph_snubber
 
 * wire load estimates
 cwire_lxb LXB VSS 50f

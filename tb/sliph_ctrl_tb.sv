@@ -185,6 +185,22 @@ module sliph_ctrl_tb;
             cycles++;
         end
 
+        // A ZCD edge inside the clock hold
+        // At power-up a flip can start with the ZCD just short of its trip point, so
+        // the ending edge comes a few ns after the mode clock rose and is still held.
+        above = 1'b0;
+        #1000 pkp = 1'b1;
+        #13 zcp = 1'b1;
+        #0.5;
+        check(!flip_on, "a ZCD edge inside the clock hold opens the flip switches");
+        wait_mode(N_CHARGE, 500, "a ZCD edge inside the clock hold still ends the flip");
+        #20;
+        pkp = 1'b0;
+        zcp = 1'b0;
+        charge(1'b1, 1'b0);
+        if (state === N_CONVERT) convert(1'b1);
+        flip(1'b1, 1'b0, 1'b0);
+
         // Reset in the middle of a convert
         above = 1'b1;
         charge(1'b0, 1'b0);

@@ -697,7 +697,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -2330 0 0 {name=l210 lab=O2B}
 C {devices/lab_pin.sym} 280 -2300 0 0 {name=l211 lab=O2}
-C {devices/lab_pin.sym} 320 -2270 0 0 {name=l212 lab=VSS}
+C {devices/lab_pin.sym} 320 -2270 0 0 {name=l212 lab=BUFFERFOOT}
 C {devices/lab_pin.sym} 320 -2300 0 0 {name=l213 lab=VSS}
 T {Long against hot leakage} 560 -2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -2300 0 0 {name=MBUFFER2P
@@ -741,3 +741,35 @@ C {devices/capa.sym} 1580 -2300 0 0 {name=CWIRED value=5f m=1
 }
 C {devices/lab_pin.sym} 1580 -2330 0 0 {name=l224 lab=D}
 C {devices/lab_pin.sym} 1580 -2270 0 0 {name=l225 lab=VSS}
+T {One VBN unit: limits the crowbar while O2 crosses slowly at a slow-mode trip} 1840 -2370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -2300 0 0 {name=MBUFFERLIMIT
+W=1 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -2330 0 0 {name=l226 lab=BUFFERFOOT}
+C {devices/lab_pin.sym} 1880 -2300 0 0 {name=l227 lab=VBN}
+C {devices/lab_pin.sym} 1920 -2270 0 0 {name=l228 lab=VSS}
+C {devices/lab_pin.sym} 1920 -2300 0 0 {name=l229 lab=VSS}
+T {Bypasses the limit when fast} 2160 -2370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -2300 0 0 {name=MBUFFERFAST
+W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2240 -2330 0 0 {name=l230 lab=BUFFERFOOT}
+C {devices/lab_pin.sym} 2200 -2300 0 0 {name=l231 lab=FAST}
+C {devices/lab_pin.sym} 2240 -2270 0 0 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 2240 -2300 0 0 {name=l233 lab=VSS}
