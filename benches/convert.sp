@@ -17,7 +17,7 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 .ic v(p) = {1.13 * vdd} v(n) = 0 v(lxf) = {1.13 * vdd}
 
 .tran 1u 1.1m 0 200n
-.save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2)
+.save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2) v(xdut.xpower.cshp) v(xdut.xpower.csdmp)
 
 .control
 run
@@ -37,6 +37,23 @@ meas tran lxb_min min v(lxb) from=$&t_convert to=$&t_flip
 let lb_min_ma = lb_min * 1e3
 let lb_max_ma = lb_max * 1e3
 print lb_min_ma lb_max_ma lxb_max lxb_min
+
+* Node range over the whole run
+let nodes_high = vecmax(v(p))
+let nodes_low = vecmin(v(p))
+foreach node n lxb xdut.xpower.cshp xdut.xpower.csdmp
+  let top = vecmax(v($node))
+  let bottom = vecmin(v($node))
+  if top > nodes_high
+    let nodes_high = top
+  end
+  if bottom < nodes_low
+    let nodes_low = bottom
+  end
+end
+let node_max_v = nodes_high
+let node_min_v = nodes_low
+print node_max_v node_min_v
 
 * Table for the energy integration
 * The window closes as P_FLIP starts, because the flip moves CP's energy into LF.

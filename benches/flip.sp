@@ -19,7 +19,7 @@ SLIPH flip bench: one P_FLIP from a real peak
 .ic v(p) = {vflip - 0.8} v(n) = 0 v(lxf) = {vflip - 0.8}
 
 .tran 1u 1.8m 0 1u
-.save v(p) v(n) v(lxf) v(state0) v(state1) v(state2) i(vlf)
+.save v(p) v(n) v(lxf) v(state0) v(state1) v(state2) i(vlf) v(xdut.xpower.csf) v(xdut.xpower.cscl)
 
 .control
 run
@@ -39,5 +39,22 @@ let t_tail = t_end + 20e-6
 meas tran lxf_max max v(lxf) from=$&t_start to=$&t_tail
 meas tran lxf_min min v(lxf) from=$&t_start to=$&t_tail
 print lxf_max lxf_min
+
+* Node range over the whole run
+let nodes_high = vecmax(v(p))
+let nodes_low = vecmin(v(p))
+foreach node n lxf xdut.xpower.csf xdut.xpower.cscl
+  let top = vecmax(v($node))
+  let bottom = vecmin(v($node))
+  if top > nodes_high
+    let nodes_high = top
+  end
+  if bottom < nodes_low
+    let nodes_low = bottom
+  end
+end
+let node_max_v = nodes_high
+let node_min_v = nodes_low
+print node_max_v node_min_v
 .endc
 .end

@@ -94,6 +94,7 @@ xfliploadf flipf 0 0 vdd vdd flipf_b sky130_fd_sc_hd__inv_1
 .tran 1n 7.6u
 
 .control
+set num_threads=1
 run
 let vbat_v = v(bat)[0]
 meas tran ton_first_a trig v(ton) val=0.9 rise=1 targ v(ona) val=0.9 rise=1
@@ -119,6 +120,17 @@ let err_first_e = 100*abs(ton_first_e*1.2/0.188e-6 - 1)
 let ton_ns_04 = ton_b*1e9
 let ton_ns_10 = ton_d*1e9
 let ton_first_ns_04 = ton_first_b*1e9
+* signed error at each Vin - VBAT, later and first on-time
+let ton_err_pct_035 = 100*(ton_a*0.35/0.188e-6 - 1)
+let ton_err_pct_040 = 100*(ton_b*0.4/0.188e-6 - 1)
+let ton_err_pct_070 = 100*(ton_c*0.7/0.188e-6 - 1)
+let ton_err_pct_100 = 100*(ton_d*1.0/0.188e-6 - 1)
+let ton_err_pct_120 = 100*(ton_e*1.2/0.188e-6 - 1)
+let ton_first_err_pct_035 = 100*(ton_first_a*0.35/0.188e-6 - 1)
+let ton_first_err_pct_040 = 100*(ton_first_b*0.4/0.188e-6 - 1)
+let ton_first_err_pct_070 = 100*(ton_first_c*0.7/0.188e-6 - 1)
+let ton_first_err_pct_100 = 100*(ton_first_d*1.0/0.188e-6 - 1)
+let ton_first_err_pct_120 = 100*(ton_first_e*1.2/0.188e-6 - 1)
 let ton_err_pct = max(max(max(err_a, err_b), max(err_c, err_d)), err_e)
 let ton_first_err_pct = max(max(max(err_first_a, err_first_b), max(err_first_c, err_first_d)), err_first_e)
 meas tran ton_floor trig v(ton) val=0.9 rise=1 targ v(onf) val=0.9 rise=1
@@ -143,6 +155,8 @@ let idle_p_na = -idle_p*1e9
 let idle_bat_na = -idle_bat*1e9/6
 let idle_vdd_na = -idle_vdd*1e9/6
 print ton_ns_04 ton_ns_10 ton_first_ns_04 ton_err_pct ton_first_err_pct ton_floor_us toff_ns toff_target_ns toff_err_pct tflip_us
+print ton_err_pct_035 ton_err_pct_040 ton_err_pct_070 ton_err_pct_100 ton_err_pct_120
+print ton_first_err_pct_035 ton_first_err_pct_040 ton_first_err_pct_070 ton_first_err_pct_100 ton_first_err_pct_120
 print ton_done_fall_ns toff_done_fall_ns tflip_done_fall_ns idle_p_na idle_bat_na idle_vdd_na
 .endc
 .end

@@ -57,6 +57,18 @@ Power stage and on-time generator
    * - The on-time error reached +15% at 1.2 V.
      - A fixed delay of about 33 ns in the ramp.
      - The on-time resistor splits the error over the range (about +-8% at typical). The delay itself remains.
+   * - At slow the on-times ran 47 to 218% long and the second off-time never ended (``vot`` bench, ``--corner slow``).
+     - The input switches were gated from VDD (1.6 V) with their sources near 0.55 V, so at ss and -20 C each 5 V NMOS was barely on (14.5 kohm) and the divided input fell about 30% low.
+     - A BAT-domain latch and buffer drive the switch gates to BAT. The later on-times at slow are now 15 to 24% long, which follows R times C.
+   * - The first on-time at slow was 25% short.
+     - The low-threshold input pair needed 0.53 V of gate drive at ss and -20 C, which left its tail in triode, so the OTAs slewed and the extra charge tripped the Schmitt trigger early.
+     - A native input pair (two nfet_03v3_nvt of W 8, L 0.9 in series) with lvt loads of W 8, L 4, and single W 10, L 1 tails, because the 40 old L 4 tail units kicked the bias line by 50 mV.
+   * - The off-time depended on how fast the OTAs recovered between on and off.
+     - CONV dropped during the 5 ns gap between TON and TOFF.
+     - Weak devices (W 0.42, L 4) let CONVB rise slowly, so the gap no longer stops the OTAs.
+   * - After the native pair went in, idle VDD current rose to 862 nA at typical.
+     - Current leaked through the native pair into the output clamp.
+     - PMOS headers on each OTA load, gated by CONVB (2 nA at typical).
 
 Peak and level detectors
 ------------------------
@@ -149,7 +161,7 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - Fix
    * - The run stopped at 2.399 ms with a time step too small at the SHP gate, as the first P_CONVERT began.
      - SDMP and SHP were on together, and at the next pulse SHP and SLS. The only dead times were two delay cells in the controller, which have no delay in an event-driven run and about 1.2 ns in silicon, against a turn-off of about 2 ns for a 20 ohm pair. SDMP's driver was also made slow to close on purpose.
-     - Every pswitch driver and level shifter now closes its switch through a turn-on delay (a weak PMOS charging 60 fF) and opens it at once. The ``deadtime`` bench measures 5.7, 12.6 and 3.4 ns from SDMP open to SHP closed, and 6.2, 12.9 and 3.9 ns from SHP open to SLS closed, at tt, slow and fast. SDMP uses the same driver, and the delay cells are gone from the controller.
+     - Every pswitch driver and level shifter now closes its switch through a turn-on delay (a weak PMOS charging 60 fF) and opens it at once. The ``deadtime`` bench measures 5.5, 13.0 and 3.1 ns from SDMP open to SHP closed, and 5.9, 12.9 and 3.5 ns from SHP open to SLS closed, at tt, slow and fast. SDMP uses the same driver, and the delay cells are gone from the controller.
    * - The cycle stopped after the first N-side peak, and LXB reached 6.57 V with 2.59 mA of reverse LB current in the first convert (the 74-minute run with the transistor controller).
      - Not separated in that run. Both came at the instant of the overlap above, which shorted P through the high side and SLS.
      - With the dead times in the drivers the event-driven run goes through every mode: 4 flips and 4 convert phases in the measured window, 14.1 uW, LXB at most 4.47 V and the LB current never below -7 uA at typical.
@@ -162,6 +174,12 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
    * - With ``xtrtol = 7`` (the default truncation tolerance for the analog part) pkn fired 65 us after a P_FLIP, inside its 0.7 ms blanking.
      - The blanking timer of the peak detector follows the step control. Its cause inside the block is not found yet.
      - The benches keep trtol at 1, as ngspice sets it with any XSPICE device. The peak detector's sensitivity stands in the open items.
+   * - At fast the macro drew 1.05 uA from VDD in charge mode and delivered 0.65 uW.
+     - The new turn-on delay chains used 0.15 um PMOS devices, which leak about 28 nA/um when off at ff and 70 C. The output PMOS of each of the eight chains was off while idle.
+     - Those devices, and the input inverter PMOS of the pswitch driver, go to L 0.25. VDD current at fast fell to 0.47 uA and power rose to 8.9 uW.
+   * - In the same fast run pkp fired 60 us after an N_FLIP, inside its blanking, and started a flip from 3.1 V that took P and N to -0.56 and -0.43 V.
+     - The blanking timer node (9.8 pF charged by 10 nA) jumped from 0 to 0.94 V in one 1 us step, and its latch then snapped it to VDD. No current in the circuit can do that, so an accepted step found the latched solution of the timer's positive feedback. The run with the leakage fix above did not repeat it.
+     - Not mended in the block. It stands in the open items with the other step-control sensitivity of the peak detector.
    * - In the ``powerup`` bench the first flip never ended, and the macro stayed in P_FLIP with every switch open.
      - With P discharged, pkp fired at P = 0 and started a flip in the wrong direction. The ZCD, already past its trip point, ended it 13 ns later, inside the 90 ns clock hold, so the mode clock stayed high and never gave the register a second edge.
      - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.

@@ -39,12 +39,12 @@ Serious findings
      - Reset released while V(P) falls can start a flip with the ZCD already past its trip point, so no edge ever ends the flip.
      - serious
      - A ZCD is armed only after its output is seen on the pre-crossing side, and a 3 us timeout ends any flip.
-     - controller bench (a ZCD output high at flip entry, and the timeout); the ``powerup`` bench starts from a discharged CP and releases reset while P falls (``signoff sim signoff/sliph.toml powerup``); it has not been run yet, because the whole-circuit runs are not reliable yet
+     - controller bench (a ZCD output high at flip entry, a ZCD edge inside the mode clock hold, and the timeout); row ``powerup_flip``: the ``powerup`` bench starts from a discharged CP, releases reset while P falls, and prints the longest of the first two flips (2.42 us at typical, ``signoff sim signoff/sliph.toml powerup --corner tt``)
    * - R6
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
      - One system bench per corner prints power and the model error. Faults aim at the block benches.
-     - ``system`` bench (prints its own run time); the whole-circuit cost proved higher than planned, about 40 ms a time point, see the design notes
+     - ``system`` bench (prints ``cpu_min``, 10.3 minutes at typical with the controller event-driven); see L1
 
 Minor findings
 --------------
@@ -107,3 +107,106 @@ Second review
      - serious
      - Every trigger is to be defined as a clock with gating and pulse-width checks.
      - not built yet, listed in the open items with the flow
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists, benches, notes and sign-off output, and the whole-circuit run was tried once with the controller event-driven. The table gives the state of each finding in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the controller as the kit's transistor cells a four-period run took 74 minutes, and the flip-flops lost state unless the step was at most 1 us.
+     - serious
+     - The whole-circuit benches run the mapped controller event-driven through d_cosim and Icarus, with KLU. The quiescent bench keeps the transistor cells.
+     - ``system`` bench prints ``cpu_min`` (10.3 minutes at typical)
+   * - L2
+     - The one full-length run gave -0.29 uW: the cycle stopped after the first N-side peak.
+     - serious
+     - Driver dead times (L5). The event-driven run goes through every mode.
+     - ``system`` bench prints ``flips`` and ``converts`` in its window (4 and 4 at every corner)
+   * - L3
+     - LXB reached 6.57 V with 2.59 mA of reverse LB current in the first convert.
+     - serious
+     - Not seen at typical since L5 was mended (4.47 V). At slow LXB still reaches 7.07 V when the last off-time runs past the current zero, so it stays open with the on-time generator and SDMP (V1).
+     - rows ``node_high_system``, ``node_low_system``, ``node_high_convert`` and ``node_low_convert`` at every corner
+   * - L4
+     - No flip completed from 2.0 V at tt and slow, nor at fast.
+     - serious
+     - The flip bench runs 1.8 ms, so the late peak at 2.0 V falls inside it.
+     - ``flip_efficiency`` row at vflip 2.0 and 3.3 V, every corner
+   * - L5
+     - The event-driven run stopped at the SHP gate as the first convert began: SDMP and SHP, then SHP and SLS, were on together.
+     - serious
+     - Every pswitch driver and level shifter closes its switch through a turn-on delay and opens it at once.
+     - ``deadtime`` bench (``signoff sim signoff/sliph.toml deadtime``); ``system`` and ``convert`` benches complete at every corner
+   * - L6
+     - Dead times and the pulse register's clock stretch were logic delays, with no meaning in an event-driven run.
+     - serious
+     - The dead times now come from the drivers, and the delay cells are gone. The pulse register's clock is still stretched by a delay gate.
+     - ``deadtime`` bench for the dead times; the pulse clock stands in the open items
+   * - L7
+     - The on-time generator's own bench failed at slow and ran 27% short at fast.
+     - serious
+     - See the design notes of the on-time generator.
+     - ``vot`` bench at every corner (no row)
+   * - L8
+     - The LF clamp was never seen at a real N_FLIP end, the trim checked late edges only up to 4.0 V, and the flow's trigger clocks did not exist.
+     - minor
+     - Not built yet.
+     - open items
+   * - L9
+     - At fast the disabled ZCD drew 295 nA, the level detector 32 nA in slow mode and the buck 96.7 pJ a pulse in gate energy.
+     - minor
+     - The ZCD's off PMOS devices are longer (0.28 nA at fast). The level detector figure was an average across its trip, and the settled figure is 20.1 nA at fast. The gate energy is not mended yet.
+     - ``zcd`` and ``level`` benches print ``idle_na``; the gate energy stands in the open items
+   * - L10
+     - The power-up bench had never been run.
+     - serious
+     - Run, and mended: a trigger inside the mode clock hold was lost, which left the macro in P_FLIP.
+     - row ``powerup_flip`` at every corner; controller bench case for a ZCD edge inside the hold
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - SDMP closed a fixed time after SLS opened catches up to 1.3 mA, which circulates and adds to every later pulse.
+     - serious
+     - Not built yet. SDMP still closes only at the end of a convert phase, through the same delayed driver.
+     - open items
+   * - V2
+     - A timed-out N_FLIP has passed its current zero, and opening SFLIP then takes LXF past 5 V within a nanosecond.
+     - serious
+     - Not built yet.
+     - open items
+   * - V3
+     - With the battery present before VDD, a level-shifter latch settles either way and SLS can short the battery through LB.
+     - serious
+     - Not built yet.
+     - open items
+   * - V4
+     - The buck samples the continuous-time level detector at toff_done, a race once in about 5,000 phases.
+     - minor
+     - Not built yet.
+     - open items
+   * - V5
+     - RESET_N opens every switch at once, also with current in an inductor.
+     - serious
+     - Not built yet.
+     - open items

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Minimum logic size} 360 -320 0 0 0.3 0.3 {}
+T {L 0.25 against hot leakage while IN is high} 360 -320 0 0 0.3 0.3 {}
 T {Minimum logic size} 1060 -320 0 0 0.3 0.3 {}
 T {Small: MN1 must overcome it} 1760 -320 0 0 0.3 0.3 {}
 T {6 mA pulls a 5 pF gate to CS in about 4 ns} 2460 -320 0 0 0.3 0.3 {}
@@ -16,7 +16,7 @@ C {devices/iopin.sym} 100 -520 0 0 {name=p3 lab=CS}
 C {devices/iopin.sym} 100 -480 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 100 -440 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M1
-W=2 L=0.15 nf=1 mult=1
+W=2 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1020 -130 0 0 {name=l21 lab=G}
 C {devices/lab_pin.sym} 1020 -70 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l23 lab=ON}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l24 lab=VSS}
-T {Turn-on delay of 3.4 to 12.6 ns over the corners, so a switch never closes before the one that it must not overlap has opened} 300 180 0 0 0.3 0.3 {}
+T {Turn-on delay of 3.1 to 13.0 ns over the corners, so a switch never closes before the one that it must not overlap has opened} 300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MD1
 W=0.42 L=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1700 270 0 0 {name=lCDt lab=DL}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=lCDb lab=VSS}
 T {About 60 fF with MD1 gives the delay} 1740 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MD3
-W=1 L=0.15 nf=1 mult=1
+W=1 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 320 470 0 0 {name=lMD3d lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=lMD3g lab=DL}
 C {devices/lab_pin.sym} 320 530 0 0 {name=lMD3s lab=DLB}
 C {devices/lab_pin.sym} 320 500 0 0 {name=lMD3b lab=VDD}
-T {Minimum logic size} 340 490 0 0 0.2 0.2 {}
+T {L 0.25: a 0.15 um PMOS leaks about 28 nA/um when off at the fast corner} 340 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MD4
 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1020 530 0 0 {name=lMD4s lab=VSS}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=lMD4b lab=VSS}
 T {Minimum logic size} 1040 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MD5
-W=3 L=0.15 nf=1 mult=1
+W=4 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 320 670 0 0 {name=lMD5d lab=VDD}
 C {devices/lab_pin.sym} 280 700 0 0 {name=lMD5g lab=DLB}
 C {devices/lab_pin.sym} 320 730 0 0 {name=lMD5s lab=ON}
 C {devices/lab_pin.sym} 320 700 0 0 {name=lMD5b lab=VDD}
-T {Drives the large pull-down gate in about 1 ns} 340 690 0 0 0.2 0.2 {}
+T {Drives the large pull-down gate in about 1.5 ns, with L 0.25 against hot leakage} 340 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=MD6
 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
