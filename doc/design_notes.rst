@@ -193,6 +193,7 @@ Each attempt below changed the design or the simulation. The first three ran on 
 2. Schmitt triggers on the four detector outputs (``sliph_schmitt``), an analog clock hold on the mode register clock (``sliph_clock_hold``, about 90 ns at typical), and a 2 us step ceiling. A slow ramp on pkp no longer left the register uncaptured in the controller-only deck, but the whole circuit still lost register state at the first peak.
 3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. With a 1 us ceiling the flip bench also completed at slow from 3.20 V (0.855). After its start level was lowered so that the peak lands at the named flip level, it gave 0.898 from 3.19 V at typical in the clean-clone ``make test`` run, but from 2.0 V at typical and slow, and at fast, no flip completed within the run. The convert bench completed one convert phase at typical with a 0.2 us ceiling, from 4.28 V down to 3.63 V, in 1.8 us with a peak LB current of 6.6 mA and no reverse current beyond 0.01 mA. Its energy ratio was first printed as 26.5% because the integration window ran 1 us into the following flip. Recomputed from the same table with the window ending at P_FLIP, it was about 89%. With a 0.5 us ceiling the same convert phase stalled after a few pulses. At this cost a four-period system run takes more than an hour, so the sign-off run stops it at the bench's 30-minute bound and the power row stays open. One system run at typical was let run to its end outside the sign-off (the ``system`` deck as signoff wrote it, ngspice alone, 74 minutes). It printed -0.29 uW over the last two periods: V(P) peaked at 4.31 V at 2.15 ms and V(N) at 4.23 V at 4.39 ms, and no energy reached the battery after that, so the cycle stopped after the first N-side peak. The same run printed LXB at 6.57 V at 2.40 ms and a reverse LB current of 2.59 mA, so the first P_CONVERT also breaks the 5 V node limit. Both are open and listed.
 4. The controller event-driven, dead times in the drivers, the LXF snubber, Gear integration with reltol 2e-3 and a 5 us step ceiling in the ``system`` bench. The four-period run at typical delivered 14.1 uW in 10.3 CPU minutes (``signoff sim signoff/sliph.toml system --corner tt``), with 4 flips and 4 convert phases in the measured window. The same bench gave 15.5 uW at slow and 7.1 uW at fast (``--corner slow`` and ``--corner fast``), but at slow LXB reached 7.07 V and the LB current -0.49 mA at the end of the first convert phase: the last off-time ran past the current zero, SLS opened with reverse current, and LXB flew up until SDMP closed 12.6 ns later. That node fault is listed.
+5. The on-time generator mended at slow (see its notes) and the driver delay chains made of 0.25 um PMOS devices. The clean-clone ``make test`` run gave 14.1, 15.8 and 8.9 uW at tt, slow and fast, with 4 flips and 4 convert phases in every window and the highest node at 4.49, 4.50 and 4.81 V. The slow-corner overshoot is gone, because the last off-time now ends before the current zero. The power rows are met.
 
 Sign-off configuration
 ----------------------
