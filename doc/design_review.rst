@@ -44,7 +44,7 @@ Serious findings
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
      - One system bench per corner prints power and the model error. Faults aim at the block benches.
-     - ``system`` bench (prints ``cpu_min``, 10.3 minutes at typical with the controller event-driven); see L1
+     - ``system`` bench (prints ``cpu_min``, 10.6 minutes at typical with the controller event-driven); see L1
 
 Minor findings
 --------------
@@ -126,7 +126,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
      - With the controller as the kit's transistor cells a four-period run took 74 minutes, and the flip-flops lost state unless the step was at most 1 us.
      - serious
      - The whole-circuit benches run the mapped controller event-driven through d_cosim and Icarus, with KLU. The quiescent bench keeps the transistor cells.
-     - ``system`` bench prints ``cpu_min`` (10.3 minutes at typical)
+     - ``system`` bench prints ``cpu_min`` (10.6, 12.2 and 9.1 minutes at tt, slow and fast, over the 10-minute target, listed)
    * - L2
      - The one full-length run gave -0.29 uW: the cycle stopped after the first N-side peak.
      - serious
@@ -135,7 +135,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L3
      - LXB reached 6.57 V with 2.59 mA of reverse LB current in the first convert.
      - serious
-     - Not seen at typical since L5 was mended (4.47 V). At slow LXB still reaches 7.07 V when the last off-time runs past the current zero, so it stays open with the on-time generator and SDMP (V1).
+     - Not seen since L5 was mended. With the first on-time generator LXB still reached 7.07 V at slow, where the last off-time ran past the current zero; with the generator mended at slow the highest node is 4.49, 4.50 and 4.81 V at tt, slow and fast. SDMP still closes through a fixed delay (V1).
      - rows ``node_high_system``, ``node_low_system``, ``node_high_convert`` and ``node_low_convert`` at every corner
    * - L4
      - No flip completed from 2.0 V at tt and slow, nor at fast.
@@ -155,7 +155,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L7
      - The on-time generator's own bench failed at slow and ran 27% short at fast.
      - serious
-     - See the design notes of the on-time generator.
+     - The input switches are driven from BAT and the OTAs have a native input pair, so the slow corner works and follows R times C (15 to 24% long). The fast corner still runs 20 to 27% short, and the floor and first on-time miss their budgets; these stand in the open items.
      - ``vot`` bench at every corner (no row)
    * - L8
      - The LF clamp was never seen at a real N_FLIP end, the trim checked late edges only up to 4.0 V, and the flow's trigger clocks did not exist.
