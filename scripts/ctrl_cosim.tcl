@@ -31,11 +31,6 @@ proc node_name {pin} {
     return [join $pin ""]
 }
 
-# Verilog expression of a pin
-proc verilog_name {pin} {
-    return [expr {[llength $pin] == 2 ? "[lindex $pin 0]\[[lindex $pin 1]\]" : [lindex $pin 0]}]
-}
-
 # Write the Icarus wrapper with one input and one output vector
 # The first node of a d_cosim vector is its most significant bit, so the wrapper
 # numbers the pins from the top down.
@@ -46,38 +41,28 @@ proc write_wrapper {inputs outputs file} {
         "// Written by scripts/ctrl_cosim.tcl from the Yosys netlist; do not edit" \
         "`timescale 1ns/1ps" \
         "module sliph_ctrl_cosim (input wire \[$in_top:0\] inputs, output wire \[$out_top:0\] outputs);"]
+    set connections {}
+    set assigns {}
     set buses [dict create]
-    foreach pin $outputs {
-        if {[llength $pin] == 2} {
-            dict set buses [lindex $pin 0] [expr {max([lindex $pin 1], [expr {[dict exists $buses [lindex $pin 0]] ? [dict get $buses [lindex $pin 0]] : 0}])}]
+    foreach pin $inputs bit [lreverse [lsearch -all $inputs *]] {
+        lappend connections "        .[lindex $pin 0](inputs\[$bit\])"
+    }
+    foreach pin $outputs bit [lreverse [lsearch -all $outputs *]] {
+        lassign $pin port index
+        if {$index eq ""} {
+            lappend connections "        .$port\(outputs\[$bit\])"
+        } else {
+            dict set buses $port $index
+            lappend assigns "    assign outputs\[$bit\] = $port\[$index\];"
         }
     }
+
+    # Bits come in rising order, so the last one seen is a bus's top
     dict for {bus top} $buses {
         lappend lines "    wire \[$top:0\] $bus;"
-    }
-    set connections {}
-    set bit $in_top
-    foreach pin $inputs {
-        lappend connections "        .[lindex $pin 0](inputs\[$bit\])"
-        incr bit -1
-    }
-    foreach pin $outputs {
-        if {[llength $pin] == 1} {
-            lappend connections "        .[lindex $pin 0](outputs\[[expr {$out_top - [lsearch -exact $outputs $pin]}]\])"
-        }
-    }
-    dict for {bus top} $buses {
         lappend connections "        .$bus\($bus\)"
     }
-    lappend lines "    sliph_ctrl core (" [join $connections ",\n"] "    );"
-    set bit $out_top
-    foreach pin $outputs {
-        if {[llength $pin] == 2} {
-            lappend lines "    assign outputs\[$bit\] = [verilog_name $pin];"
-        }
-        incr bit -1
-    }
-    lappend lines "endmodule"
+    lappend lines "    sliph_ctrl core (" [join $connections ",\n"] "    );" {*}$assigns "endmodule"
     set handle [open $file w]
     puts $handle [join $lines "\n"]
     close $handle
