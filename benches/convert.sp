@@ -63,5 +63,6 @@ echo "convert_window $&window_from $&window_to" > convert_window.txt
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(p) v(n) v(bat_cell) i(vbat) i(vvdd) i(vcp)
+rusage time
 .endc
 .end

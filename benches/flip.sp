@@ -56,5 +56,6 @@ end
 let node_max_v = nodes_high
 let node_min_v = nodes_low
 print node_max_v node_min_v
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ if second_flip_us > longest_flip_us
   let longest_flip_us = second_flip_us
 end
 print p_release first_flip_us second_flip_us longest_flip_us
+rusage time
 .endc
 .end

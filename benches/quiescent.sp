@@ -34,5 +34,6 @@ let power_uw = -vbat_avg * (ibat_avg + ivdd_avg) * 1e6
 let ibat_na = -ibat_avg * 1e9
 let ivdd_na = -ivdd_avg * 1e9
 print power_uw ibat_na ivdd_na state_max
+rusage time
 .endc
 .end

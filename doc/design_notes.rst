@@ -150,7 +150,7 @@ The whole circuit holds about 1,240 transistors and 5,400 circuit equations, and
 Event-driven whole circuit
 --------------------------
 
-The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) now run the controller's mapped netlist inside ngspice through d_cosim and Icarus, with bridges at its pins only (``scripts/ctrl_cosim.tcl`` writes the wrapper and both views). The ``quiescent`` bench keeps the kit's transistor cells. The failures below were met on the ``system`` bench at typical (``signoff sim signoff/sliph.toml system --corner tt``) and on debug copies of its deck that saved more nodes.
+The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) now run the controller's mapped netlist inside ngspice through d_cosim and Icarus, with bridges at its pins only (``scripts/ctrl_cosim.tcl`` writes the wrapper and both views). The ``quiescent`` bench keeps the kit's transistor cells. The failures below were met on schematic netlists, on the bench and corner that each row names (``signoff sim signoff/sliph.toml BENCH --corner CORNER``), and on debug copies of those decks that saved more nodes. Unless a row names another, it is the ``system`` bench at typical.
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +167,10 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - With the dead times in the drivers the event-driven run goes through every mode: 4 flips and 4 convert phases in the measured window, 14.1 uW, LXB at most 4.47 V and the LB current never below -7 uA at typical.
    * - After every P_FLIP the run spent about 20 us in 2 ns steps, about 3,700 time points a flip.
      - LF rings with the few picofarads at LXF once the flip tail ends, near 10 MHz with a Q near 3,000, because nothing holds LXF in N_CHARGE.
-     - An RC snubber (``sliph_snubber``, 4.4 kohm res_high_po and 5 pF MIM) from LXF to ground damps it within a few cycles. It costs about 90 pJ a flip.
+     - An RC snubber (``sliph_snubber``: res_high_po of W 2.85 and L 38, and 5 pF of MIM) from LXF to ground damps it within a few cycles. A one-off step-response deck, run with signoff sim and not kept, read 4.4 kohm and 5.1 pF at tt. By C times V squared it costs about 90 pJ a flip.
    * - Trapezoidal integration left point-to-point ringing on the coil currents and the bridge outputs after each switch event, and 7 ms took 765 s.
      - Trapezoidal integration does not damp modes much faster than the step.
-     - Gear integration in the ``system`` bench. With reltol 2e-3 as well, 7 ms took 220 s and the full run about 10 CPU minutes.
+     - Gear integration in the ``system`` bench. With reltol 2e-3 as well, 7 ms took 220 s. The full run takes 10.6, 12.2 and 9.1 CPU minutes at tt, slow and fast in the clean-clone ``make test`` run, over the 10-minute target, which stands in the open items.
    * - With ``xtrtol = 7`` (the default truncation tolerance for the analog part) pkn fired 65 us after a P_FLIP, inside its 0.7 ms blanking.
      - The blanking timer of the peak detector follows the step control. Its cause inside the block is not found yet.
      - The benches keep trtol at 1, as ngspice sets it with any XSPICE device. The peak detector's sensitivity stands in the open items.
@@ -180,6 +180,12 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
    * - In the same fast run pkp fired 60 us after an N_FLIP, inside its blanking, and started a flip from 3.1 V that took P and N to -0.56 and -0.43 V.
      - The blanking timer node (9.8 pF charged by 10 nA) jumped from 0 to 0.94 V in one 1 us step, and its latch then snapped it to VDD. No current in the circuit can do that, so an accepted step found the latched solution of the timer's positive feedback. The run with the leakage fix above did not repeat it.
      - Not mended in the block. It stands in the open items with the other step-control sensitivity of the peak detector.
+   * - The first ``powerup`` bench saw no flip at all in 4.5 ms at typical.
+     - Reset was released at 2.2 ms, after P had already fallen to ground, so the first peak it could see came near 5.6 ms.
+     - Reset is released at 1.92 ms, while P falls through 0.5 V, and the bench runs 8.6 ms and measures the first two flips.
+   * - LXB falls to -0.88 to -1.01 V in every convert phase at every corner (``system`` and ``convert`` benches, rows ``node_low_system`` and ``node_low_convert``).
+     - Between SHP opening and SLS closing (3.5 to 12.9 ns) the buck current of up to 6 mA flows through the SLS body diode, whose drain junction sits near 0.9 V at that current.
+     - Not mended. A larger ground diode on LXB would add several pF of switched capacitance, and a sensed SLS turn-on still leaves the diode conducting for a nanosecond or two. Both rows stand in the open items.
    * - In the ``powerup`` bench the first flip never ended, and the macro stayed in P_FLIP with every switch open.
      - With P discharged, pkp fired at P = 0 and started a flip in the wrong direction. The ZCD, already past its trip point, ended it 13 ns later, inside the 90 ns clock hold, so the mode clock stayed high and never gave the register a second edge.
      - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.
@@ -192,7 +198,7 @@ Each attempt below changed the design or the simulation. The first three ran on 
 1. Default integration, 10 us step ceiling. The mode register left P_CHARGE at about 60 us with no trigger, and at the first peak it went straight to N_CHARGE or to the unused code 010. No flip was completed, so the system run could not deliver power.
 2. Schmitt triggers on the four detector outputs (``sliph_schmitt``), an analog clock hold on the mode register clock (``sliph_clock_hold``, about 90 ns at typical), and a 2 us step ceiling. A slow ramp on pkp no longer left the register uncaptured in the controller-only deck, but the whole circuit still lost register state at the first peak.
 3. ``trtol = 1``, ``chgtol = 1e-16`` and step ceilings of 0.2, 0.5 and 1 us. The flip bench completed at each ceiling with a flip efficiency of 0.918 from 2.36 V, a flip of 2.28 us and LXF between -0.52 and 3.12 V. A 2 us ceiling still failed. With a 1 us ceiling the flip bench also completed at slow from 3.20 V (0.855). After its start level was lowered so that the peak lands at the named flip level, it gave 0.898 from 3.19 V at typical in the clean-clone ``make test`` run, but from 2.0 V at typical and slow, and at fast, no flip completed within the run. The convert bench completed one convert phase at typical with a 0.2 us ceiling, from 4.28 V down to 3.63 V, in 1.8 us with a peak LB current of 6.6 mA and no reverse current beyond 0.01 mA. Its energy ratio was first printed as 26.5% because the integration window ran 1 us into the following flip. Recomputed from the same table with the window ending at P_FLIP, it was about 89%. With a 0.5 us ceiling the same convert phase stalled after a few pulses. At this cost a four-period system run takes more than an hour, so the sign-off run stops it at the bench's 30-minute bound and the power row stays open. One system run at typical was let run to its end outside the sign-off (the ``system`` deck as signoff wrote it, ngspice alone, 74 minutes). It printed -0.29 uW over the last two periods: V(P) peaked at 4.31 V at 2.15 ms and V(N) at 4.23 V at 4.39 ms, and no energy reached the battery after that, so the cycle stopped after the first N-side peak. The same run printed LXB at 6.57 V at 2.40 ms and a reverse LB current of 2.59 mA, so the first P_CONVERT also breaks the 5 V node limit. Both are open and listed.
-4. The controller event-driven, dead times in the drivers, the LXF snubber, Gear integration with reltol 2e-3 and a 5 us step ceiling in the ``system`` bench. The four-period run at typical delivered 14.1 uW in 10.3 CPU minutes (``signoff sim signoff/sliph.toml system --corner tt``), with 4 flips and 4 convert phases in the measured window. The same bench gave 15.5 uW at slow and 7.1 uW at fast (``--corner slow`` and ``--corner fast``), but at slow LXB reached 7.07 V and the LB current -0.49 mA at the end of the first convert phase: the last off-time ran past the current zero, SLS opened with reverse current, and LXB flew up until SDMP closed 12.6 ns later. That node fault is listed.
+4. The controller event-driven, dead times in the drivers, the LXF snubber, Gear integration with reltol 2e-3 and a 5 us step ceiling in the ``system`` bench. The four-period run at typical delivered 14.1 uW in 10.3 CPU minutes (``signoff sim signoff/sliph.toml system --corner tt``), with 4 flips and 4 convert phases in the measured window. The same bench gave 15.5 uW at slow and 7.1 uW at fast (``--corner slow`` and ``--corner fast``), but at slow LXB reached 7.07 V and the LB current -0.49 mA at the end of the first convert phase: the last off-time ran past the current zero, SLS opened with reverse current, and LXB flew up until SDMP closed 12.6 ns later. Attempt 5 mends that node fault.
 5. The on-time generator mended at slow (see its notes) and the driver delay chains made of 0.25 um PMOS devices. The clean-clone ``make test`` run gave 14.1, 15.8 and 8.9 uW at tt, slow and fast, with 4 flips and 4 convert phases in every window and the highest node at 4.49, 4.50 and 4.81 V. The slow-corner overshoot is gone, because the last off-time now ends before the current zero. The power rows are met.
 
 Sign-off configuration

@@ -1,6 +1,7 @@
 # Convert bench energies
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] runtime.tcl]
 
 proc main {folder} {
     set window_file [file join $folder convert_window.txt]
@@ -39,6 +40,7 @@ proc main {folder} {
     waveform::figure from_cp_nj [expr {$from_cp * 1e9}]
     waveform::figure net_nj [expr {$net * 1e9}]
     waveform::figure efficiency_pct [expr {100.0 * $net / $from_cp}]
+    waveform::figure cpu_min [runtime::cpu_minutes [file join $folder run.log]]
 }
 
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]

@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 320 670 0 0 {name=lMD5d lab=VDD}
 C {devices/lab_pin.sym} 280 700 0 0 {name=lMD5g lab=DLB}
 C {devices/lab_pin.sym} 320 730 0 0 {name=lMD5s lab=ON}
 C {devices/lab_pin.sym} 320 700 0 0 {name=lMD5b lab=VDD}
-T {Drives the large pull-down gate in about 1.5 ns, with L 0.25 against hot leakage} 340 690 0 0 0.2 0.2 {}
+T {Drives the latch-setting NMOS, with L 0.25 against hot leakage} 340 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=MD6
 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -205,4 +205,4 @@ C {devices/lab_pin.sym} 1020 670 0 0 {name=lMD6d lab=ON}
 C {devices/lab_pin.sym} 980 700 0 0 {name=lMD6g lab=DLB}
 C {devices/lab_pin.sym} 1020 730 0 0 {name=lMD6s lab=VSS}
 C {devices/lab_pin.sym} 1020 700 0 0 {name=lMD6b lab=VSS}
-T {Opens the pull-down in about 1 ns} 1040 690 0 0 0.2 0.2 {}
+T {Releases the latch-setting NMOS at once} 1040 690 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ E {}
 T {L 0.25 against hot leakage while IN is high} 360 -320 0 0 0.3 0.3 {}
 T {Minimum logic size} 1060 -320 0 0 0.3 0.3 {}
 T {Small: MN1 must overcome it} 1760 -320 0 0 0.3 0.3 {}
-T {6 mA pulls a 5 pF gate to CS in about 4 ns} 2460 -320 0 0 0.3 0.3 {}
+T {Pulls the pair's gate to CS: the pair is off 1.6 to 2.2 ns after the command (deadtime bench)} 2460 -320 0 0 0.3 0.3 {}
 T {Ten times MP1 at 1.6 V gate drive} 360 -120 0 0 0.3 0.3 {}
 T {Beats MP2 at CS 4.8 V with a 1.6 V gate} 1060 -120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 100 -600 0 0 {name=p1 lab=IN}

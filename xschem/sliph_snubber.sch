@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Near the 4 kohm impedance of LF with the LXF node capacitance, so the ring after each P_FLIP dies within a few cycles} 40 -410 0 0 0.2 0.2 {}
-T {Twice the LXF node capacitance; costs about 90 pJ a flip} 540 -410 0 0 0.2 0.2 {}
+T {Near the estimated 4 kohm impedance of LF with the LXF node capacitance, so the ring after each P_FLIP dies within a few cycles} 40 -410 0 0 0.2 0.2 {}
+T {About twice the estimated LXF node capacitance; C times V squared is about 90 pJ a flip} 540 -410 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 100 -600 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} 100 -560 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1

@@ -29,6 +29,7 @@ Every figure below comes from schematic netlists (no block is drawn yet). The wh
 | Power into the battery, last two of four periods | 14.1 uW | 15.8 uW | 8.9 uW | `system` |
 | Flips and convert phases in the measured window | 4 and 4 | 4 and 4 | 4 and 4 | `system` |
 | CPU time of the four-period run | 10.6 min | 12.2 min | 9.1 min | `system` |
+| CPU time of the other whole-circuit benches at tt: flip (each level), convert, powerup, quiescent | 0.66 and 0.61, 2.1, 1.7, 0.64 min | | | `signoff sim signoff/sliph.toml BENCH --corner tt` on this tree |
 | Highest node (P, N, LXF, LXB, switch common sources) | 4.49 V | 4.50 V | 4.81 V | `system` |
 | Lowest node (LXB in the buck dead time, open item) | -0.97 V | -1.01 V | -0.88 V | `system` |
 | Most negative LB current | -0.008 mA | -0.11 mA | -0.007 mA | `system` |
