@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl logic system tests signoff test clean
+.PHONY: all netlists ctrl logic system tests signoff test clean crossings
 
 all: netlists ctrl
 
@@ -66,3 +66,13 @@ test: all tests signoff
 
 clean:
 	rm -rf build
+
+# Block benches at the crossings of the specification's ranges (outside CI)
+CROSSING_CORNERS := fast_low slow_fast_rc fast_slow_rc
+CROSSING_BENCHES := peak level zcd vot vot_loop clock_hold trim deadtime power flip convert
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+		xargs -P $(CORES) -L 1 sh -c 'signoff sim -j 1 signoff/crossings/sliph_crossings.toml $$0 --corner $$1 \
+			--out build/signoff/crossing_$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	@grep -h "^row\|^[a-z_]* [a-z_]*:" build/crossings/*.log

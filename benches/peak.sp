@@ -32,9 +32,11 @@ cpk pk 0 5f
 xnext pk 0 0 vload vload pkb sky130_fd_sc_hd__inv_1
 
 .save v(p) v(pk) v(xpk.blank) i(vdd) i(vcp)
-* Gear integration: with trapezoidal steps of 5 us the timer node jumped
-* over its threshold in two of twenty mismatch samples
-.option method=gear
+* Gear integration and a truncation tolerance of 1, as in the whole-circuit benches
+* With trapezoidal steps of 5 us the timer node jumped over its threshold in two of
+* twenty mismatch samples, and with Gear at the default tolerance of 7 it still did
+* in one sample with slow transistors and fast passives.
+.option method=gear trtol=1
 .tran 1u 2.5m 0 5u
 
 .control

@@ -5,7 +5,7 @@ VVDD vdd 0 {vlogic}
 IBIAS vdd vbn 50n
 XBIAS vbn 0 sliph_bias
 
-* enable and codes (PHASE 8, TRIM 8)
+* enable and codes (PHASE 6, TRIM 8)
 VENABLE enable_source 0 PWL(0 0 100n 0 101n {vlogic})
 RENABLE enable_source en 1k
 VHIGH code_high 0 {vlogic}
@@ -24,7 +24,7 @@ RLOOP2 lf2 probe2 6
 VPROBE2 probe2 lxf2 0
 SFLIP2 lxf2 n2 close 0 tester
 XGROUND2 p2 n2 0 sliph_gnd_pair
-XZCP2 p2 n2 en zc2 vbn vdd 0 low low low high low low low high sliph_zcd
+XZCP2 p2 n2 en zc2 vbn vdd 0 low high high low low low low high sliph_zcd
 CLOAD2 zc2 0 5f
 XINV2 zc2 0 0 vdd vdd inv_out2 sky130_fd_sc_hd__inv_1
 
@@ -35,7 +35,7 @@ RLOOP3 lf3 probe3 6
 VPROBE3 probe3 lxf3 0
 SFLIP3 lxf3 n3 close 0 tester
 XGROUND3 p3 n3 0 sliph_gnd_pair
-XZCP3 p3 n3 en zc3 vbn vdd 0 low low low high low low low high sliph_zcd
+XZCP3 p3 n3 en zc3 vbn vdd 0 low high high low low low low high sliph_zcd
 CLOAD3 zc3 0 5f
 XINV3 zc3 0 0 vdd vdd inv_out3 sky130_fd_sc_hd__inv_1
 
@@ -43,7 +43,7 @@ XINV3 zc3 0 0 vdd vdd inv_out3 sky130_fd_sc_hd__inv_1
 VVDDOFF vdd_off 0 {vlogic}
 VHOLDP hold_source 0 3.3
 RHOLDP hold_source hold_p 1k
-XRECOVER hold_p 0 0 zc_recover vbn vdd_off 0 low low low high low low low high sliph_zcd
+XRECOVER hold_p 0 0 zc_recover vbn vdd_off 0 low high high low low low low high sliph_zcd
 CLOADRECOVER zc_recover 0 5f
 
 * CP preset, filters settled by the operating point (V(S) - V(N') = VCP/3)

@@ -95,6 +95,9 @@ Peak and level detectors
    * - The timer fired at 34 us in 2 of 20 samples.
      - Trapezoidal ringing with 5 us steps made the timer node jump 1.5 V in one step.
      - The peak bench integrates with Gear.
+   * - The blanking ended at 46 us in one of 20 samples with slow transistors and fast passives (``peak`` bench at the ``slow_fast_rc`` crossing).
+     - Gear at the default truncation tolerance of 7 accepted a 2 us step in which the timer node jumped 1 V while the bias was still starting. The same sample ends its blanking at 0.61 ms with 1 us steps or with a tolerance of 1.
+     - The peak bench runs with ``trtol=1``, as the whole-circuit benches do (their XSPICE devices force it). The lag at tt is unchanged at 14.2%.
    * - The level detector drew 32 nA in slow mode at fast, against its 20 nA budget (``level`` bench, ``--corner fast``).
      - About 14 nA of that was crowbar current in the first output buffer while the 5 nA second stage slewed through mid-rail, because the bench averaged across the trip. The settled currents are the designed bias.
      - One bias unit now limits the first buffer in slow mode and a switch bypasses it in fast mode. The bench prints the settled current below and above the trip: 14.5 and 20.1 nA at fast, 12.4 and 17.8 nA at tt.
@@ -124,6 +127,9 @@ Zero-crossing detector
    * - The disabled detector drew 295 nA at fast (``zcd`` bench, ``--corner fast``).
      - A pfet_01v8 at L 0.15 leaks about 28 nA/um when off at ff and 70 C, against about 3 pA/um from L 0.25. The four trim-steering NOR gates, two code inverters and the output PMOS each had such a device off.
      - Those PMOS devices go to L 0.25 (the output PMOS to W 2.2, keeping its W/L). The disabled detector draws 0.28 nA at fast and 0.09 nA at tt, and the edge moves by at most 0.1% of the half period.
+   * - The tester's trim found no PHASE code at fast (27 C on the ff process with low resistors and capacitors): code 15 still left the amplitude-independent advance at 4.07% against a 4% target, and a saturated code fails the trim (``flip`` bench, ``--corner fast``).
+     - RS put the nominal edge at PHASE 8, with 14 of 22 units fixed, so the bank reached only 1.32 of nominal CS while RS times CS falls to about 0.75 of nominal there.
+     - RS from 636 to 700 um, so the nominal edge sits at PHASE 6 and the bank spans 0.70 to 1.45 of nominal CS. The fast trim now picks PHASE 12 and the slow one PHASE 2 to 4. The untrimmed figure is taken at PHASE 6 and the mid TRIM code.
 
 Whole-circuit simulation
 ------------------------

@@ -7,7 +7,8 @@
 
 namespace eval trim {
     variable target 4.0
-    variable amplitudes {2.0 4.0}
+    variable nominalPhase 6
+    variable amplitudes {2.0 4.8}
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
     variable latePenalty 100.0
@@ -293,7 +294,13 @@ proc trim::run {simulator} {
     puts "trim: searching PHASE"
     set phaseResult [search [list trim::measurePhase $simulator] {phase} -1 $target]
     set phase [lindex [dict get $phaseResult phase] 0]
-    set untrimmed [worst [allEarly [dict get $phaseRings 8]]]
+
+    # judge the untrimmed die at the design's PHASE and the mid TRIM code
+    variable nominalPhase
+    if {![dict exists $phaseRings $nominalPhase]} {
+        dict set phaseRings $nominalPhase [{*}$simulator $nominalPhase 8 8]
+    }
+    set untrimmed [worst [allEarly [dict get $phaseRings $nominalPhase]]]
 
     # pick TRIM for both detectors, higher codes give earlier edges
     puts "trim: searching TRIM_P and TRIM_N at PHASE $phase"
@@ -309,7 +316,8 @@ proc trim::run {simulator} {
         error [worst [allEarly $trimmed]] untrimmed $untrimmed]
 }
 
-proc trim::main {} {
+# Read the run's files and supplies from signoff's environment
+proc trim::setup {} {
     variable environment
     variable runs 0
     foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST directory SIGNOFF_DIR} {
@@ -330,7 +338,11 @@ proc trim::main {} {
     dict set environment vlogic $vlogic
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
     puts "trim: corner $corner, VDD $vlogic V, work in [dict get $environment directory]"
+}
 
+proc trim::main {} {
+    variable runs
+    setup
     set result [run trim::simulate]
     puts "trim: $runs simulator runs"
     puts [format "phase_code = %d" [dict get $result phase]]

@@ -101,15 +101,15 @@ test saturated-low {target below code 0} -body {
 } -returnCodes error -match glob -result {*saturated at 0}
 
 # Simulator output
-set goodOutput "ring zcp 2.0 early = 3.5\nring zcn 2.0 early = 3.7\nring zcp 4.0 early = 4.1\nring zcn 4.0 early = 4.2\n"
+set goodOutput "ring zcp 2.0 early = 3.5\nring zcn 2.0 early = 3.7\nring zcp 4.8 early = 4.1\nring zcn 4.8 early = 4.2\n"
 
 test parse-good {four rings read} -body {
-    dict get [trim::parseRings $goodOutput] zcn 4.0
+    dict get [trim::parseRings $goodOutput] zcn 4.8
 } -result 4.2
 
 test parse-missing {a ring missing from the output} -body {
-    trim::parseRings [string map {"ring zcn 4.0 early = 4.2" ""} $goodOutput]
-} -returnCodes error -match glob -result {*no result for zcn at 4.0 V}
+    trim::parseRings [string map {"ring zcn 4.8 early = 4.2" ""} $goodOutput]
+} -returnCodes error -match glob -result {*no result for zcn at 4.8 V}
 
 test parse-garbled {a ring with no number} -body {
     trim::parseRings [string map {"= 4.1" "= early4"} $goodOutput]
@@ -123,7 +123,7 @@ test parse-empty {no output at all} -body {
 proc fakeSimulator {phase trimP trimN} {
     # edge = 4 + 1.5 * (7 - phase) + (trim - 8 - 1.2) * (1.6 / A) for zcp, trim - 8 + 2.4 for zcn
     set rings {}
-    foreach amplitude {2.0 4.0} {
+    foreach amplitude {2.0 4.8} {
         foreach {detector code shift} [list zcp $trimP -1.2 zcn $trimN 2.4] {
             set early [expr {4.0 + 1.5 * (7 - $phase) + ($code - 8 + $shift) * 1.6 / $amplitude}]
             dict set rings $detector $amplitude $early
@@ -135,8 +135,22 @@ proc fakeSimulator {phase trimP trimN} {
 test run-known {PHASE then both trims found} -body {
     set result [trim::run fakeSimulator]
     list [dict get $result phase] [dict get $result trimP] [dict get $result trimN] \
-        [format %.2f [dict get $result error]]
-} -result {7 9 6 4.32}
+        [format %.2f [dict get $result error]] [format %.2f [dict get $result untrimmed]]
+} -result {7 9 6 4.32 7.42}
+
+# The same die with RS low by a fifth, so PHASE settles near 13
+proc fastSimulator {phase trimP trimN} {
+    lappend ::phasesRun $phase
+    fakeSimulator [expr {$phase - 6}] $trimP $trimN
+}
+
+test run-untrimmed-extra {the untrimmed die is measured at PHASE 6 when the search skips it} -body {
+    set ::phasesRun {}
+    set result [trim::run fastSimulator]
+    # PHASE 6 acts as code 0 of the fake, edges 10.5% early, zcn 2.4 trim steps early
+    list [dict get $result phase] [lsearch -all $::phasesRun 6] \
+        [format %.2f [dict get $result untrimmed]]
+} -result {13 4 16.42}
 
 test run-garbled {a garbled run stops the procedure} -body {
     trim::run {apply {{phase trimP trimN} {trim::parseRings "ring zcp 2.0 early = ?"}}}

@@ -1,0 +1,2 @@
+* leaf
+r2 b 0 2k

@@ -1,0 +1,4 @@
+Test bench with an include that is not there
+
+.include sub/absent.spice
+.end

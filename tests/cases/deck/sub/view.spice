@@ -1,0 +1,3 @@
+* view
+.include ../leaf.spice
+.model logic d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/image.vvp"]
