@@ -68,8 +68,9 @@ clean:
 	rm -rf build
 
 # Block benches at the crossings of the specification's ranges (outside CI)
+# The flip bench runs the tester's trim at each crossing, so the trim bench is not repeated.
 CROSSING_CORNERS := fast_low slow_fast_rc fast_slow_rc
-CROSSING_BENCHES := peak level zcd vot vot_loop clock_hold trim deadtime power flip convert
+CROSSING_BENCHES := peak level zcd vot vot_loop clock_hold deadtime power flip convert
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \

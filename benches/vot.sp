@@ -11,7 +11,7 @@ xbias ibias 0 sliph_bias
 * enables: on, off, on, off, then flip
 von ton 0 pwl(0 0 0.2u 0 0.201u {hi} 1.7u {hi} 1.701u 0 1.75u 0 1.751u {hi} 3.25u {hi} 3.251u 0)
 voff toff 0 pwl(0 0 1.705u 0 1.706u {hi} 1.745u {hi} 1.746u 0 3.255u 0 3.256u {hi} 3.4u {hi} 3.401u 0)
-vflip tflip 0 pwl(0 0 3.5u 0 3.501u {hi} 7u {hi} 7.001u 0)
+vflip tflip 0 pwl(0 0 3.5u 0 3.501u {hi} 8u {hi} 8.001u 0)
 * Vin - VBAT = 0.35 V
 vpa pa 0 {vdd+0.35}
 vna na 0 0
@@ -91,7 +91,7 @@ xoffloadf offf 0 0 vdd vdd offf_b sky130_fd_sc_hd__inv_1
 cflipf flipf 0 5f
 xfliploadf flipf 0 0 vdd vdd flipf_b sky130_fd_sc_hd__inv_1
 .save v(bat) v(ton) v(toff) v(tflip) v(offb) v(flipb) v(onb) v(ona) i(vpa) i(vna) v(onb) i(vpb) i(vnb) v(onc) i(vpc) i(vnc) v(ond) i(vpd) i(vnd) v(one) i(vpe) i(vne) v(onf) i(vpf) i(vnf) i(vbat) i(vlog) i(ibias)
-.tran 1n 7.6u
+.tran 1n 8.6u
 
 .control
 set num_threads=1
@@ -148,9 +148,9 @@ let toff_done_fall_ns = off_fall*1e9
 meas tran flip_fall trig v(tflip) val=0.9 fall=1 targ v(flipb) val=0.9 fall=1
 let tflip_done_fall_ns = flip_fall*1e9
 * idle currents after every enable has fallen
-meas tran idle_p avg i(vpd) from=7.3u to=7.6u
-meas tran idle_bat avg i(vbat) from=7.3u to=7.6u
-meas tran idle_vdd avg i(vlog) from=7.3u to=7.6u
+meas tran idle_p avg i(vpd) from=8.3u to=8.6u
+meas tran idle_bat avg i(vbat) from=8.3u to=8.6u
+meas tran idle_vdd avg i(vlog) from=8.3u to=8.6u
 let idle_p_na = -idle_p*1e9
 let idle_bat_na = -idle_bat*1e9/6
 let idle_vdd_na = -idle_vdd*1e9/6

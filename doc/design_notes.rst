@@ -69,6 +69,9 @@ Power stage and on-time generator
    * - After the native pair went in, idle VDD current rose to 862 nA at typical.
      - Current leaked through the native pair into the output clamp.
      - PMOS headers on each OTA load, gated by CONVB (2 nA at typical).
+   * - The flip timeout fired after 2.13 us at the fast and hot crossing with a 1.6 V supply, before the 2.2 us flip ends at its zero crossing (``vot`` bench on the crossing configuration).
+     - The timer discharges its capacitor from VDD to the Schmitt trigger's lower threshold with a fixed 100 nA, so the timeout follows VDD: 2.83 us at tt, 2.58 us at fast and 3.13 us at slow.
+     - The timer capacitor grows from two 8 um to two 8.5 um units. The timeout is now 2.39 us at that crossing, 2.90 us at fast, 3.19 us at tt and 3.51 us at slow. A threshold that does not follow VDD would hold the planned 3 us.
 
 Peak and level detectors
 ------------------------

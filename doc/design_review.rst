@@ -28,8 +28,8 @@ Serious findings
    * - R3
      - The RS CS product spreads from 0.7 to 1.45 of nominal over corners. An offset trim cannot correct it, because an offset moves the edge in inverse proportion to the amplitude.
      - serious
-     - RS in res_high_po, a 4-bit CS bank (PHASE) restores the product on each die, and the M divider gives a fixed advance. The offset trim corrects comparator offset only. A saturated code fails the trim.
-     - ``trim`` bench (codes printed, saturation fails)
+     - RS in res_high_po, a 4-bit CS bank (PHASE) restores the product on each die, and the M divider gives a fixed advance. The offset trim corrects comparator offset only. A saturated code fails the trim. The benches that flip (``system``, ``flip``, ``powerup``) first run the tester's trim at 27 C on the corner's process and then run at the corner with the codes found.
+     - ``trim`` bench (codes printed, saturation fails); the flipping benches print the codes they were given
    * - R4
      - Opening the N-side half of SFLIP after a tail time needs a timer that nothing can provide, and opening it with current flowing rings LXF to 5.7 to 10 V.
      - serious
@@ -96,11 +96,11 @@ Second review
      - The ZCD's capacitive nodes have no DC path, so leakage moves M and the edge within a second while every bench, lasting at most 18 ms, passes.
      - serious
      - P', N' and M have res_xhigh_po dividers matched to their capacitive ratios.
-     - the ``zcd`` block bench starts M from a wrong charge and prints the error left after 3 ms (6 mV at typical, schematic, on the ``zcd`` bench run while the block was designed); it is not a signed-off row yet and stands in the open items
+     - row ``zcd_dc_recovery`` at every corner: the ``zcd`` bench starts P', N', S and M of a disabled detector 0.9 V off and the error left after 3 ms must stay within 30 mV
    * - S3
      - A trim that minimises the edge error puts half the dies late, and one amplitude cannot separate RC error from offset.
      - serious
-     - The trim targets an edge 4% early and measures at 2.0 and 4.0 V, and any late edge counts as a 100% error.
+     - The trim targets an edge 4% early and measures at 2.0 and 4.8 V, and any late edge counts as a 100% error.
      - ``trim`` bench
    * - S4
      - The controller has no clock, so a flow without constraints finds no register path and both slack rows pass at any derate.
