@@ -10,9 +10,11 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl logic system tests signoff test clean
+.PHONY: all netlists ctrl layout logic system tests signoff test clean
 
-all: netlists ctrl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: netlists ctrl layout
 
 # Netlist leaf schematics
 netlists: $(NETLISTS)
@@ -21,6 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+# Draw the ZCD with Magic
+layout: build/layout/sliph_zcd.gds
+
+build/layout/sliph_zcd.gds: layout/zcd.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zcd.tcl < /dev/null > build/layout/zcd.log 2>&1 || { tail -20 build/layout/zcd.log; exit 1; }
+	@! grep -q "Error parsing" build/layout/zcd.log && test -s $@ || { tail -20 build/layout/zcd.log; echo "error: $@ not written"; exit 1; }
 
 # Synthesise the controller and write its SPICE netlist
 ctrl: build/ctrl/sliph_ctrl.spice build/ctrl/sliph_ctrl_cosim.vvp
