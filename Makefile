@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl layout logic system tests signoff test clean
+.PHONY: all netlists ctrl layout picture logic system tests signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -32,6 +32,10 @@ build/layout/sliph_zcd.gds: layout/zcd.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zcd.tcl < /dev/null > build/layout/zcd.log 2>&1 || { tail -20 build/layout/zcd.log; exit 1; }
 	@! grep -q "Error parsing" build/layout/zcd.log && test -s $@ || { tail -20 build/layout/zcd.log; echo "error: $@ not written"; exit 1; }
+
+# Picture of the ZCD layout for the documents
+picture: build/layout/sliph_zcd.gds
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # Synthesise the controller and write its SPICE netlist
 ctrl: build/ctrl/sliph_ctrl.spice build/ctrl/sliph_ctrl_cosim.vvp

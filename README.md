@@ -61,6 +61,8 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
 | `make test` | builds everything from source, runs the Tcl tests, then `signoff run` on every configuration in `signoff/`, and prints the open items |
 | `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
+| `make layout` | draws the ZCD with Magic into `build/layout/sliph_zcd.gds` |
+| `make picture` | renders that layout to `doc/zcd_layout.png` with KLayout |
 | `signoff sim signoff/sliph.toml BENCH --corner tt` | runs one bench at one corner |
 
 ## Layout of the repository
@@ -68,10 +70,11 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf blocks as xschem schematics, one block a file |
+| `layout/` | the Magic script that draws the ZCD |
 | `spice/` | the power stage and the top, hand-written SPICE above the leaves |
 | `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbench |
 | `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
 | `benches/` | ngspice benches |
-| `tests/` | tcltest cases, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copied specification limits and the open items |
+| `tests/` | tcltest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the macro and the drawn ZCD), the copied specification limits and the open items |
 | `doc/` | the design review table and the design notes |
