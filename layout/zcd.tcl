@@ -1,31 +1,29 @@
 # ZCD layout
-#
-# Transistors and MIM caps are painted here. The poly resistors are the kit's
-# own Magic device generator (sky130::sky130_fd_pr__res_*_draw), placed as
-# subcells. Every net reaches a spine of vertical metal3 lines on the east
-# side through horizontal metal2 (or metal4) lines, and each crossing carries
-# a via only where the two nets are equal.
 
+# Set up
 set build [file normalize build/layout]
 file mkdir $build
 snap internal
 load sliph_zcd -force
 
+# Nets run as horizontal metal2 (or metal4) lines to vertical metal3 lines,
+# and a crossing carries a via only where both lines are one net. Port nets
+# and the nets of the passives share the spine east of the cell.
 namespace eval zcd {
     variable lines {}
     variable ports {P N EN ZC VBN VDD VSS PH0 PH1 PH2 PH3 TR0 TR1 TR2 TR3}
     variable quiet {S M}
-
     variable pitch 0.8
     variable grid 0.005
 }
 
-# Paint one rectangle in microns
+# Snap to the 5 nm grid
 proc zcd::snap {value} {
     variable grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# Paint one rectangle in microns
 proc zcd::rect {layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
@@ -57,6 +55,9 @@ proc zcd::pin {x yFrom yLine} {
 # MOS stacks
 # ------------------------------------------------------------------
 
+# Transistors are painted here, not placed from the kit's generator, so that
+# every contact position is known to the wiring below.
+
 # Shared diffusion is 0.5 um wide, so the gate pads of minimum-length fingers
 # clear each other by the poly spacing.
 namespace eval zcd {
@@ -68,6 +69,7 @@ namespace eval zcd {
     }
 }
 
+# Length of one stack
 proc zcd::stackLength {length nets} {
     variable diffusion
     set gates [expr {[llength $nets] / 2}]
@@ -118,7 +120,7 @@ proc zcd::stack {kind width length nets x0 y0} {
 
 # Draw one row of groups; each group has its own tap strip and body net
 #
-# A group is {kind body {width length nets} ...}. Returns {pins top}.
+# A group is {kind body {width length nets} ...}. Returns {pins top east}.
 proc zcd::row {groups x0 yTap} {
     variable kinds
     set y0 [expr {$yTap + 0.81}]
@@ -211,6 +213,7 @@ proc zcd::channel {pins side yFirst step} {
     return [list $places [expr {$y - $step}]]
 }
 
+# Pins and lines of one channel
 proc zcd::wire {pins side places} {
     set west {}
     set east {}
@@ -235,9 +238,13 @@ proc zcd::wire {pins side places} {
 # Poly resistors
 # ------------------------------------------------------------------
 
+# The resistors are the kit's own Magic device generator
+# (sky130::sky130_fd_pr__res_*_draw), placed as subcells, all segments
+# vertical.
+
 # Place one snake upside down so that both ends face north
 #
-# Returns the two end pins as {net x yFrom}.
+# Returns {pins east north}, the two end pins as {net x yFrom side}.
 proc zcd::resistor {device total segments netA netB x0 y0} {
     global build
     # Keep the segment on a 0.01 um grid; an off-grid length leaves slivers at the bends.
@@ -293,6 +300,8 @@ proc zcd::resistor {device total segments netA netB x0 y0} {
 # ------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------
+
+# MIM caps are painted, and sit over the resistor field.
 
 # One attenuator row: units on a shared bottom plate, one metal4 top strip
 proc zcd::capRow {top bottom units x0 y0} {
