@@ -125,6 +125,43 @@ Zero-crossing detector
      - A pfet_01v8 at L 0.15 leaks about 28 nA/um when off at ff and 70 C, against about 3 pA/um from L 0.25. The four trim-steering NOR gates, two code inverters and the output PMOS each had such a device off.
      - Those PMOS devices go to L 0.25 (the output PMOS to W 2.2, keeping its W/L). The disabled detector draws 0.28 nA at fast and 0.09 nA at tt, and the edge moves by at most 0.1% of the half period.
 
+ZCD layout
+----------
+
+The ZCD is drawn by a Magic script (``make layout``) and signed off in its own analog configuration, with DRC in the kit's KLayout deck and Magic's full rules, LVS, and the capacitance-only extraction that every bench of the macro now simulates. Both detectors are instances of this one cell. Unless an entry names another run, it was seen on the extracted cell in the ``ring`` bench of that configuration at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic found 78 poly contacts too close to P diffusion (licon.9 with psdm.5a).
+     - The gate contacts sat 0.19 um from the diffusion, which is enough for NMOS but not for the P+ implant of a PMOS, which needs 0.235 um.
+     - Every gate contact sits 0.235 um from its diffusion.
+   * - Magic found 58 xhigh_po bodies 5 nm narrower than 0.35 um at the snake bends.
+     - Segment lengths such as 17500/58 um are off the 5 nm grid, and the generator left slivers where a segment meets its bend.
+     - Segment lengths are rounded to 0.01 um. The extracted lengths lie within 0.06% of the schematic's.
+   * - RS was extracted 632.2 um long against the schematic's 636 um, which moves the phase of the S branch by 0.6%.
+     - Magic measures the four-segment snake 3.8 um shorter than the sum of its segments.
+     - RS is drawn 639.8 um long and is extracted 636.03 um long.
+   * - LVS counted 60 NMOS devices against 58.
+     - Two code inverters were listed in one stack with their diffusion and gate nets out of turn, and the trim DAC stack had four fingers too many.
+     - The stacks were corrected. LVS matches.
+   * - The ring bench put the edge 32% early on the schematic.
+     - N was grounded through 1 ohm, so P swung to -3.3 V and P' forward-biased the junctions of the CS switches.
+     - The bench carries the two devices of the ground pair, which keep the lower of P and N at ground, as in the macro.
+   * - The first extraction delayed the ZC edge 84 ns after the S minus M crossing, against 15 ns on the schematic.
+     - Every net ran along shared channels to one spine at the east edge of the cell, so LEFT, RIGHT and SECOND carried 70 to 90 fF of wiring, where the schematic estimated 5 fF on SECOND alone.
+     - Nets of the transistor rows alone turn at their own east end, and the comparator has two short rows of its own. LEFT, RIGHT and SECOND now carry 28, 25 and 19 fF, and the delay is 51 ns.
+   * - S and M carried 180 and 280 fF of wiring, against 10 fF estimated for each.
+     - Magic counts metal4 over a MIM top plate as coupling to the bottom plate. One array held the CS bank and the M divider, and each row ran a line of every net across every unit.
+     - The CS bank and the M divider are separate common-centroid arrays. S is the only top net of the CS rows, dummies are shorted to NSCALED or PSCALED, lines start at their first unit and are spread across the unit, and the attenuators are contacted through a narrow strip. S and M carry 132 and 122 fF.
+   * - The tester's trim chose PHASE code 1 of 15 in all 20 samples (``trim`` bench, extracted cell), and the edge at mid codes is 6.5% late.
+     - The remaining wiring on S and M moves the S minus M crossing about 8% of the half period late, which the CS bank takes back from near the bottom of its range.
+     - Not mended yet. It stands in the open items, because at slow the code would saturate.
+
 Whole-circuit simulation
 ------------------------
 

@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-Every figure below comes from schematic netlists (no block is drawn yet). The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models), and every analog block as transistors. The quiescent bench runs the controller as the kit's transistor cells. Figures are at the typical corner (tt, 3.3 V battery, 1.8 V logic, 27 C) with slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C) beside them where the row is judged there. The figures come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/sliph.toml`, report in `build/signoff/sliph/spec`) on this tree, which took 13 minutes of wall time on 8 cores; the figures that the row table does not hold are read from that run's logs under the same folder, and the dead times from `signoff sim signoff/sliph.toml deadtime --corner CORNER`.
+Every figure in the first table comes from schematic netlists, run before the ZCD was drawn. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models), and every analog block as transistors. The quiescent bench runs the controller as the kit's transistor cells. Figures are at the typical corner (tt, 3.3 V battery, 1.8 V logic, 27 C) with slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C) beside them where the row is judged there. The figures come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/sliph.toml`, report in `build/signoff/sliph/spec`) on this tree, which took 13 minutes of wall time on 8 cores; the figures that the row table does not hold are read from that run's logs under the same folder, and the dead times from `signoff sim signoff/sliph.toml deadtime --corner CORNER`.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -47,6 +47,18 @@ Every figure below comes from schematic netlists (no block is drawn yet). The wh
 | Longest of the first two flips after power-up | 2.37 us | 2.47 us | 2.25 us | `powerup` |
 | Least dead time, SDMP open to SHP closed | 5.5 ns | 13.0 ns | 3.1 ns | `deadtime` (signoff sim) |
 | Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
+
+The ZCD is now drawn, and every bench simulates its extracted netlist (capacitance only). These figures come from single runs on this tree, not from a clean clone.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| ZCD cell area (each of the two detectors) | 187,930 um2 | | | `signoff run signoff/zcd.toml` |
+| Comparator delay from the S minus M crossing, 3.3 V ring, mid codes | 50.9 ns | 52.8 ns | 26.2 ns | `signoff run signoff/zcd.toml` (row `zcd_delay`) |
+| ZC edge at mid codes in that ring (positive is before the current zero) | -6.5% | -12.0% | 0.5% | same run |
+| ZCD error after trim, 3 sigma of 20 mismatch samples | 5.30% of the half resonance period (PHASE code 1 in every sample) | | | `signoff sim signoff/sliph.toml trim --corner tt --samples 20 --out build/signoff/trim_ext` |
+| ZCD error at mid codes, 20 samples | 100% (every edge late) | | | same run |
+| Flip efficiency from 3.3 V, mid codes | 0.895 | | | `signoff sim signoff/sliph.toml flip --corner tt --at vflip=3.3 --out build/signoff/flip_ext` |
+| Node range in that flip | -0.50 to 3.92 V | | | same run |
 
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints. The rows of the project's own (node range, power-up) are in `signoff/sliph.toml`; the specification's rows are in `signoff/sliph.limits.toml`, copied from the locked file.
 
