@@ -21,7 +21,7 @@ RLOOP lf probe 6
 VPROBE probe lxf 0
 SFLIP lxf n close 0 tester
 
-* ground pair as drawn in sliph_gnd_pair: the lower of P and N is held at ground
+* ground pair, as in sliph_gnd_pair, holding the lower of P and N at ground
 XGROUNDP p n 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XGROUNDN n p 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XZCP p n en zc vbn vdd 0 low low low high low low low high sliph_zcd
