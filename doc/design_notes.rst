@@ -132,7 +132,7 @@ Zero-crossing detector
      - Those PMOS devices go to L 0.25 (the output PMOS to W 2.2, keeping its W/L). The disabled detector draws 0.28 nA at fast and 0.09 nA at tt, and the edge moves by at most 0.1% of the half period.
    * - The tester's trim found no PHASE code at fast (27 C on the ff process with low resistors and capacitors): code 15 still left the amplitude-independent advance at 4.07% against a 4% target, and a saturated code fails the trim (``flip`` bench, ``--corner fast``).
      - RS put the nominal edge at PHASE 8, with 14 of 22 units fixed, so the bank reached only 1.32 of nominal CS while RS times CS falls to about 0.75 of nominal there.
-     - RS from 636 to 700 um, so the nominal edge sits at PHASE 6 and the bank spans 0.70 to 1.45 of nominal CS. The fast trim now picks PHASE 12 and the slow one PHASE 2 to 4. The untrimmed figure is taken at PHASE 6 and the mid TRIM code.
+     - The bank is re-centred so that the nominal edge sits at PHASE 6 and the bank spans about 0.70 to 1.45 of nominal CS (first RS to 700 um on the schematic, then the drawn values in the ZCD layout section below). On the schematic the fast trim then picked PHASE 12. The untrimmed figure is taken at PHASE 6 and the mid TRIM code.
 
 ZCD layout
 ----------
@@ -154,7 +154,7 @@ The ZCD is drawn by a Magic script (``make layout``) and signed off in its own a
      - Segment lengths are rounded to 0.01 um. The extracted lengths lie within 0.06% of the schematic's.
    * - RS was extracted 632.2 um long against the schematic's 636 um, which moves the phase of the S branch by 0.6%.
      - Magic measures the four-segment snake 3.8 um shorter than the sum of its segments.
-     - RS is drawn 639.8 um long and is extracted 636.03 um long.
+     - RS is drawn 3.8 um longer than the schematic's length.
    * - LVS counted 60 NMOS devices against 58.
      - Two code inverters were listed in one stack with their diffusion and gate nets out of turn, and the trim DAC stack had four fingers too many.
      - The stacks were corrected. LVS matches.
@@ -169,7 +169,7 @@ The ZCD is drawn by a Magic script (``make layout``) and signed off in its own a
      - The CS bank and the M divider are separate common-centroid arrays. S is the only top net of the CS rows, dummies are shorted to NSCALED or PSCALED, lines start at their first unit and are spread across the unit, and the attenuators are contacted through a narrow strip. S and M carry 132 and 122 fF.
    * - The tester's trim chose PHASE code 1 of 15 in all 20 samples (``trim`` bench, extracted cell), and the edge at mid codes is 6.5% late.
      - The remaining wiring on S and M moves the S minus M crossing about 8% of the half period late, which the CS bank takes back from near the bottom of its range.
-     - Not mended yet. It stands in the open items, because at slow the code would saturate.
+     - The fixed part of CS goes from 14 to 8 units and RS from 636 to 655 um (drawn 658.8 um), so the extracted nominal returns to PHASE 6 and the bank spans 0.72 to 1.43 of nominal. The trim now chooses PHASE 6 or 7 in every sample, and the error is 5.15% after trim and 6.05% at PHASE 6 and the mid TRIM code (3 sigma of 20, ``signoff sim signoff/sliph.toml trim --corner tt``).
 
 Whole-circuit simulation
 ------------------------

@@ -607,7 +607,7 @@ proc zcd::spine {x0} {
 # ------------------------------------------------------------------
 
 file mkdir $build
-# RS is drawn 3.8 um longer than the schematic's 700 um, because Magic
+# RS is drawn 3.8 um longer than the schematic's 655 um, because Magic
 # extracts its four-segment snake that much shorter than the sum of segments.
 puts "zcd: resistors"
 set resistorPins {}
@@ -621,7 +621,7 @@ foreach {device total segments netA netB gap} {
     res_xhigh_po_0p35 45000 150 M        P       2.0
     res_xhigh_po_0p35 7900  26  VSS      M       2.0
     res_xhigh_po_0p35 24200 80  M        N       4.0
-    res_high_po_0p35  703.8 4   S        PSCALED 2.0
+    res_high_po_0p35  658.8 4   S        PSCALED 2.0
 } {
     lassign [zcd::resistor $device $total $segments $netA $netB $x 1.0] pins east north
     set resistorPins [concat $resistorPins $pins]
