@@ -11,6 +11,8 @@ module sliph_ctrl (
     input  logic       toff_done,
     input  logic       tflip_done,
     input  logic       mode_clock,
+    input  logic       lxb_high,
+    input  logic       pulse_clock,
     output logic       mode_trigger,
     output logic       flip_on,
     output logic       fpn,
@@ -26,6 +28,8 @@ module sliph_ctrl (
     output logic       fast,
     output logic       ton,
     output logic       tflip,
+    output logic       pulse_trigger,
+    output logic       lxb_clamp,
     output logic [2:0] state
 );
 
@@ -40,9 +44,9 @@ module sliph_ctrl (
     logic [2:0] mode;
     logic       side, charge, convert, flip;
     logic       peak, crossing, zero_armed, flip_end;
-    logic       phase_off, stop, conv_end, pulse_on, pulse_off;
+    logic       phase_off, tail, stop, conv_end, pulse_on, pulse_off;
     logic       advance, pulse_step, pulse_clear_n;
-    logic       pulse_clock;
+    logic       level, level_open;
 
     assign side    = mode[2];
     assign charge  = ~mode[0];
@@ -58,27 +62,40 @@ module sliph_ctrl (
 
     assign flip_end = flip & ((zero_armed & crossing) | tflip_done);
 
-    // Buck pulse sequence
-    assign pulse_on  = convert & ~phase_off & ~stop;
-    assign pulse_off = convert & phase_off;
-    assign conv_end  = convert & stop & ~phase_off;
+    // Latch the level detector
+    // The latch closes as the off-time starts and as the peak arrives, so the
+    // comparator output has the off-time, or the clock hold, to settle before the
+    // pulse or mode register samples it.
+    assign level_open = charge ? ~peak : (convert & ~phase_off);
+    sky130_fd_sc_hd__dlxtp_1 level_latch (.D(above), .GATE(level_open), .Q(level));
 
-    assign pulse_step    = convert & ((~phase_off & ton_done) | (phase_off & toff_done));
+    // Buck pulse sequence: on, off, then the diode tail
+    // The first pulse waits for the mode clock hold, which gives SDMP time to open.
+    // Each later pulse starts when LXB is sensed rising at the end of the tail.
+    assign pulse_on  = convert & ~phase_off & ~stop & ~mode_clock;
+    assign pulse_off = convert & phase_off & ~tail;
+    assign conv_end  = convert & stop;
+
+    assign pulse_step = convert & ((~phase_off & ~stop & ton_done) | (pulse_off & toff_done)
+                                   | (tail & lxb_high));
     assign pulse_clear_n = reset_n & convert;
 
-    // Stretch the pulse register clock
-    // A trigger term drops as soon as the register it clocks changes, which would
-    // cut the clock pulse to a few gate delays. A delay gate holds it high longer.
-    sliph_pulse_stretch pulse_stretch (.a(pulse_step), .x(pulse_clock));
+    // Send the step through the analog pulse former
+    // A step term drops as soon as the register it clocks changes. The former
+    // holds the clock high for 1.7 to 4.6 ns, and the step is masked while the
+    // clock is high, so a step inside the hold gives a fresh edge afterwards.
+    assign pulse_trigger = pulse_step & ~pulse_clock;
 
-    // Decide at the end of every off-time whether to start another pulse
+    // Decide at the end of every tail whether to start another pulse
     always_ff @(posedge pulse_clock or negedge pulse_clear_n) begin
         if (!pulse_clear_n) begin
             phase_off <= 1'b0;
+            tail      <= 1'b0;
             stop      <= 1'b0;
         end else begin
-            phase_off <= ~phase_off;
-            stop      <= phase_off & ~above;
+            phase_off <= ~tail;
+            tail      <= phase_off & ~tail;
+            stop      <= tail & ~level;
         end
     end
 
@@ -96,7 +113,7 @@ module sliph_ctrl (
         if (!reset_n)
             mode <= P_CHARGE;
         else if (charge)
-            mode <= {side, ~above, 1'b1};
+            mode <= {side, ~level, 1'b1};
         else if (convert)
             mode <= {side, 2'b11};
         else
@@ -104,8 +121,9 @@ module sliph_ctrl (
     end
 
     // Switch drives
-    // Dead times come from the drivers, which close a switch several ns after its
-    // command and open it at once. The SFLIP NMOS and the LXF-side PMOS half switch together.
+    // SLS closes through its driver's turn-on delay. SHP, SHN and SDMP close at
+    // once, so the sequence above keeps them apart. The SFLIP NMOS and the LXF-side
+    // PMOS half switch together.
     assign flip_on = reset_n & flip & ~flip_end;
     assign fpn   = reset_n & ((mode == P_FLIP) | (side & ~flip_end));
     assign clamp = reset_n & ((~side & ~mode[1]) | ((mode == N_FLIP) & flip_end));
@@ -113,7 +131,8 @@ module sliph_ctrl (
     assign shn   = reset_n & side & pulse_on;
     // The low side and the off-time timer share one drive
     assign sls   = reset_n & pulse_off;
-    assign sdmp  = reset_n & ~pulse_on & ~pulse_off;
+    assign sdmp  = reset_n & (~convert | stop);
+    assign lxb_clamp = reset_n & convert & phase_off;
 
     // Detector and timer enables
     assign armp  = reset_n & (mode == P_CHARGE);

@@ -14,8 +14,9 @@ module sliph_ctrl_tb;
     logic reset_n = 1'b1;
     logic pkp = 0, pkn = 0, zcp = 0, zcn = 0, above = 0;
     logic ton_done = 0, toff_done = 0, tflip_done = 0;
-    wire  mode_trigger, mode_clock;
-    wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip;
+    logic lxb_high = 1;
+    wire  mode_trigger, mode_clock, pulse_trigger, pulse_clock;
+    wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, lxb_clamp;
     wire  [2:0] state;
 
     sliph_ctrl dut (.*);
@@ -23,11 +24,17 @@ module sliph_ctrl_tb;
     // Analog clock hold: rises with the trigger, falls about 90 ns after it
     assign #(0.5, 90) mode_clock = mode_trigger;
 
+    // Analog pulse former: the same, with a hold of a few ns
+    assign #(0.5, 3) pulse_clock = pulse_trigger;
+
     integer failures = 0;
     integer reset_unknowns = 0;
     integer checks = 0;
     integer cycles = 0;
     integer pulses = 0;
+    integer tail_ns = 20;
+    logic tail_running = 0;
+    logic first_pulse = 0;
     integer seed = 20261220;
     logic [2:0] expected;
     logic early;
@@ -54,6 +61,17 @@ module sliph_ctrl_tb;
     always @(negedge sls) #2 toff_done = 1'b0;
     always @(negedge tflip) #2 tflip_done = 1'b0;
 
+    // LXB as the power stage moves it
+    // It falls when the high side opens and stays low through the off-time and the
+    // diode tail, then rings up.
+    always @(negedge shp or negedge shn) #0.5 lxb_high = 1'b0;
+    always @(posedge shp or posedge shn) #1 lxb_high = 1'b1;
+    always @(negedge sls) begin
+        tail_running = 1'b1;
+        #(tail_ns);
+        tail_running = 1'b0;
+        if (!shp && !shn && !sls) lxb_high = 1'b1;
+    end
     // Switch rules that hold at every instant
     always @(shp or shn or sls or sdmp or flip_on or fpn or clamp) begin
         #0.01;
@@ -67,12 +85,40 @@ module sliph_ctrl_tb;
     end
 
     // Count buck pulses
-    always @(posedge shp or posedge shn) pulses++;
+    // Every pulse but the first of a convert phase starts from a sensed tail end.
+    always @(posedge shp or posedge shn) begin
+        pulses++;
+        check(!tail_running, "a pulse starts only after the tail has ended");
+        if (first_pulse) begin
+            check(!mode_clock, "the first pulse waits for the mode clock hold");
+            first_pulse = 1'b0;
+        end
+    end
+    always @(posedge fast) first_pulse = 1'b1;
+
+    // SDMP and the LXB clamp follow the pulse phases
+    always @(posedge sdmp) begin
+        #0.01;
+        if (reset_n === 1'b1 && fast) check(lxb_high && !tail_running, "SDMP closes only after the tail has ended");
+    end
+    always @(posedge sls) begin
+        #0.01;
+        check(lxb_clamp, "LXB clamp on in the off-time");
+    end
+    always @(negedge sls) begin
+        #0.5;
+        if (fast) check(lxb_clamp || sdmp, "LXB clamp on in the tail");
+    end
+    always @(posedge shp or posedge shn) begin
+        #0.01;
+        check(!lxb_clamp, "LXB clamp off while the high side is on");
+    end
 
     // Outputs that must be known
     function automatic integer unknown_outputs();
-        logic [16:0] outputs;
-        outputs = {flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, state};
+        logic [18:0] outputs;
+        outputs = {flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip,
+                   pulse_trigger, lxb_clamp, state};
         return $countbits(outputs, 1'bx, 1'bz);
     endfunction
 
@@ -102,31 +148,57 @@ module sliph_ctrl_tb;
         end
         if (side) pkn = 1'b1; else pkp = 1'b1;
         expected = above ? (side ? N_CONVERT : P_CONVERT) : (side ? N_FLIP : P_FLIP);
+        // A level that moves just after the peak is latched out of the choice
+        #0.6 above = ~above;
         #5;
         check(state === expected, "peak moves charge to convert or flip");
         check(!armp && !armn, "peak detectors disarmed after the peak");
+        above = ~expected[1];
         #20;
         pkp = 1'b0;
         pkn = 1'b0;
     endtask
 
     // Buck pulses until the level falls below VR
+    // The level falls in the on-time, in the off-time or in the tail of pulse
+    // number limit. It is latched as the off-time starts, so a fall in the on-time
+    // ends the phase after that pulse and a later fall after the next one. While
+    // the latch is closed the level is also made unknown for a while, which must
+    // not reach any output.
     task automatic convert(input logic side);
         integer count;
         integer limit;
+        integer where;
+        integer expected_pulses;
         count = 0;
-        limit = 3 + $urandom(seed) % 12;
+        limit = 1 + $urandom(seed) % 12;
+        where = $urandom(seed) % 3;
+        expected_pulses = where == 0 ? limit : limit + 1;
+        tail_ns = 5 + $urandom(seed) % 30;
         check(fast, "level detector fast in convert");
         while (state === (side ? N_CONVERT : P_CONVERT) && count < 40) begin
-            @(posedge toff_done or state);
-            if (toff_done) begin
+            @(posedge ton or state);
+            if (ton) begin
                 count++;
-                if (count >= limit) above = 1'b0;
+                if (count == limit) begin
+                    if (where == 0) begin
+                        #(20 + $urandom(seed) % 100);
+                        above = 1'b0;
+                    end else begin
+                        @(posedge sls);
+                        #1 above = 1'bx;
+                        #(2 + $urandom(seed) % 10);
+                        check(unknown_outputs() == 0, "an unknown level in the off-time reaches no output");
+                        if (where == 2) @(negedge sls);
+                        #1;
+                        above = 1'b0;
+                    end
+                end
             end
             #1;
         end
         wait_mode(side ? N_FLIP : P_FLIP, 5000, "convert ends in a flip");
-        check(count == limit, "convert stops at the first off-time with the level below VR");
+        check(count == expected_pulses, "convert stops after the pulse in whose on-time the level fell");
     endtask
 
     // One flip ended by the ZCD or the timeout
