@@ -6,7 +6,7 @@
 * Bias and power stage
 xbias IBIAS VSS sliph_bias
 * The SFLIP NMOS and its LXF-side PMOS half share one drive
-xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp sliph_power
+xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high sliph_power
 
 * Detectors
 * zcn is the zcp cell with its terminals swapped
@@ -33,9 +33,12 @@ xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS sliph_vot
 * Mode register clock hold
 * Keeps the mode clock high for about 90 ns after the mode change cuts the trigger.
 xhold mode_trigger mode_clock VDD VSS sliph_clock_hold
+* Pulse register clock former, the same circuit with a hold of a few ns
+xpulse_hold pulse_trigger pulse_clock VDD VSS sliph_pulse_hold
 
-xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock mode_trigger flip_on fpn shp shn sls sdmp clamp
-+ armp armn enzp enzn fast ton tflip STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
+xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock lxb_high pulse_clock
++ mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip pulse_trigger lxb_clamp
++ STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
 
 * Wire loads between blocks
 * Estimated at 0.2 fF/um over the block-to-block distances of a 300 um macro.
@@ -63,4 +66,8 @@ cw22 ton VSS 20f
 cw24 tflip VSS 20f
 cw25 mode_trigger VSS 20f
 cw26 mode_clock VSS 20f
+cw27 lxb_high VSS 30f
+cw28 lxb_clamp VSS 30f
+cw29 pulse_trigger VSS 20f
+cw30 pulse_clock VSS 20f
 .ends sliph

@@ -1,6 +1,6 @@
 * SLIPH power stage
 
-.subckt sliph_power P N LXF LXB BAT VDD VSS FN FPL FPN SHP SHN SLS SDMP CLAMP
+.subckt sliph_power P N LXF LXB BAT VDD VSS FN FPL FPN SHP SHN SLS SDMP CLAMP LXB_CLAMP LXB_HIGH
 
 * ground pair, 5 ohm per side
 xground P N VSS sliph_gnd_pair
@@ -12,18 +12,27 @@ xflip_pl FPL GPL CSF VDD VSS sliph_pdrv
 xflip_pn FPN GPN CSF VDD VSS sliph_pdrv
 
 * buck high side, 20 ohm pairs from either terminal
+* The controller closes the high side only after the mode clock hold or the sensed
+* tail end, so these drivers have no turn-on delay.
 xhigh_p P LXB GHP CSHP sliph_pswitch
-xhigh_p_drive SHP GHP CSHP VDD VSS sliph_pdrv
+xhigh_p_drive SHP GHP CSHP VDD VSS sliph_pdrv_fast
 xhigh_n N LXB GHN CSHN sliph_pswitch
-xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv
+xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv_fast
 
 * buck low side, 9 ohm
 xlow LXB GLS VSS sliph_sls
 xlow_drive SLS GLS VDD BAT VSS sliph_lshift
 
+* LXB catch clamp and tail sense
+* The clamp carries the buck current in the dead time before SLS closes and the
+* tail after it opens, at about -0.4 V, where the SLS body diode alone takes LXB
+* to -0.9 V. The sense tells the controller that the tail has ended.
+xcatch LXB LXB_CLAMP VSS sliph_lxb_clamp
+xsense LXB LXB_HIGH VDD VSS sliph_lxb_sense
+
 * damping switch
 xdamp LXB BAT GDMP CSDMP sliph_pswitch
-xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv
+xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_fast
 
 * flip inductor clamp, same 20 ohm pair
 xclamp P LXF GCL CSCL sliph_pswitch
