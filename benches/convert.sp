@@ -18,6 +18,7 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 
 .tran 1u 1.1m 0 200n
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2) v(xdut.xpower.cshp) v(xdut.xpower.csdmp)
++ v(xdut.xpower.ghp) v(xdut.xpower.gls)
 
 .control
 run
@@ -55,14 +56,18 @@ let node_max_v = nodes_high
 let node_min_v = nodes_low
 print node_max_v node_min_v
 
-* Table for the energy integration
+* Table for the energy integration and the pulse figures
 * The window closes as P_FLIP starts, because the flip moves CP's energy into LF.
+* The high-side pair conducts once its source-gate voltage passes 1 V, SLS once
+* its gate does.
 let window_from = t_convert - 1e-7
 let window_to = t_flip
 echo "convert_window $&window_from $&window_to" > convert_window.txt
+let vsg_high = v(xdut.xpower.cshp) - v(xdut.xpower.ghp)
+let vgs_low = v(xdut.xpower.gls)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(p) v(n) v(bat_cell) i(vbat) i(vvdd) i(vcp)
+wrdata convert.dat v(p) v(n) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) vsg_high vgs_low
 rusage time
 .endc
 .end

@@ -40,7 +40,81 @@ proc main {folder} {
     waveform::figure from_cp_nj [expr {$from_cp * 1e9}]
     waveform::figure net_nj [expr {$net * 1e9}]
     waveform::figure efficiency_pct [expr {100.0 * $net / $from_cp}]
+    pulse_figures $table $from $to
     waveform::figure cpu_min [runtime::cpu_minutes [file join $folder run.log]]
+}
+
+# Crossings inside the convert window
+proc window_crossings {times values level direction from to} {
+    lmap time [waveform::crossings $times $values $level $direction] {
+        expr {$time > $from && $time < $to ? $time : [continue]}
+    }
+}
+
+# First time in a list after a given time, or nothing
+proc next_after {list time} {
+    foreach candidate $list {
+        if {$candidate > $time} {
+            return $candidate
+        }
+    }
+    return {}
+}
+
+# Coil current at each pulse start, the last peak and the least dead time
+proc pulse_figures {table from to} {
+    set times [waveform::times $table]
+    set coil [waveform::column $table i(vlb)]
+    set high [waveform::column $table vsg_high]
+    set low [waveform::column $table vgs_low]
+    set high_on [window_crossings $times $high 1.0 rise $from $to]
+    set high_off [window_crossings $times $high 1.0 fall $from $to]
+    set low_on [window_crossings $times $low 1.0 rise $from $to]
+    set low_off [window_crossings $times $low 1.0 fall $from $to]
+    if {![llength $high_on] || ![llength $low_on]} {
+        error "no buck pulse in the convert window"
+    }
+    puts "convert_post: [llength $high_on] pulses"
+
+    # Coil current as each pulse starts
+    set start_max 0.0
+    foreach time $high_on {
+        set current [waveform::at $times $coil $time]
+        if {abs($current) > abs($start_max)} {
+            set start_max $current
+        }
+    }
+
+    # Peak of the last pulse
+    set last_peak 0.0
+    foreach time $times current $coil {
+        if {$time >= [lindex $high_on end] && $time <= $to && $current > $last_peak} {
+            set last_peak $current
+        }
+    }
+
+    # Dead times, high side open to SLS closed and SLS open to high side closed
+    set dead {}
+    foreach time $high_off {
+        set next [next_after $low_on $time]
+        if {$next ne {}} {
+            lappend dead [expr {$next - $time}]
+        }
+    }
+    foreach time $low_off {
+        set next [next_after $high_on $time]
+        if {$next ne {}} {
+            lappend dead [expr {$next - $time}]
+        }
+    }
+    if {![llength $dead]} {
+        error "no dead time between SLS and the high side in the convert window"
+    }
+    waveform::figure pulses [llength $high_on]
+    waveform::figure lb_start_max_ma [expr {abs($start_max) * 1e3}]
+    waveform::figure lb_start_worst_ma [expr {$start_max * 1e3}]
+    waveform::figure last_peak_ma [expr {$last_peak * 1e3}]
+    waveform::figure dead_time_min_ns [expr {[tcl::mathfunc::min {*}$dead] * 1e9}]
 }
 
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]

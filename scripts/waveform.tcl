@@ -86,6 +86,31 @@ proc waveform::at {times values time} {
     return [expr {$v0 + double($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# Times at which a signal crosses a level, rising or falling, by interpolation
+proc waveform::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction $direction is neither rise nor fall"
+    }
+    set found {}
+    set last_time {}
+    foreach time $times value $values {
+        if {$last_time ne {}} {
+            set upward [expr {$last_value < $level && $value >= $level}]
+            set downward [expr {$last_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $upward) || ($direction eq "fall" && $downward)} {
+                if {$time == $last_time} {
+                    lappend found $time
+                } else {
+                    lappend found [expr {$last_time + ($time - $last_time) * double($level - $last_value) / ($value - $last_value)}]
+                }
+            }
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $found
+}
+
 # Trapezoidal integral of a sampled signal over a window
 proc waveform::integrate {times values from to} {
     if {$to <= $from} {

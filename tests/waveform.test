@@ -54,6 +54,23 @@ test at-outside {a time past the run fails} -body {
     waveform::at {0 2} {0 1} 3
 } -returnCodes error -match glob -result {time 3 lies outside*}
 
+# Level crossings
+test crossings-rise {rising crossings of a triangle, interpolated} -body {
+    waveform::crossings {0 1 2 3 4} {0 2 0 2 0} 1 rise
+} -result {0.5 2.5}
+
+test crossings-fall {falling crossings of the same triangle} -body {
+    waveform::crossings {0 1 2 3 4} {0 2 0 2 0} 1 fall
+} -result {1.5 3.5}
+
+test crossings-none {a signal that never reaches the level} -body {
+    waveform::crossings {0 1 2} {0 0.5 0} 1 rise
+} -result {}
+
+test crossings-direction {an unknown direction fails} -body {
+    waveform::crossings {0 1} {0 2} 1 up
+} -returnCodes error -match glob -result {direction up*}
+
 # Broken inputs
 test read-missing {a missing file fails} -body {
     waveform::read_table [file join $cases absent.dat]
