@@ -13,15 +13,19 @@ rlb lb_mid bat 1
 lf p lf_mid 47u
 rlf lf_mid lxf 1
 
-* Commands swap on one edge, as from the event-driven controller
-* SDMP opens as SHP closes, SHP opens as SLS closes, then SLS opens as SDMP closes.
-vdmp dmp_drive 0 pwl(0 {vlogic} 1u {vlogic} 1.0003u 0 1.55u 0 1.5503u {vlogic})
-vhp hp_drive 0 pwl(0 0 1u 0 1.0003u {vlogic} 1.5u {vlogic} 1.5003u 0)
+* Commands in the controller's order
+* SDMP opens, and SHP closes after the mode clock hold of about 90 ns. SHP opens
+* as SLS closes, which is the one dead time that a driver makes. SLS opens, and
+* SDMP closes once the tail has ended.
+vdmp dmp_drive 0 pwl(0 {vlogic} 1u {vlogic} 1.0003u 0 1.6u 0 1.6003u {vlogic})
+vhp hp_drive 0 pwl(0 0 1.09u 0 1.0903u {vlogic} 1.5u {vlogic} 1.5003u 0)
 vls ls_drive 0 pwl(0 0 1.5u 0 1.5003u {vlogic} 1.55u {vlogic} 1.5503u 0)
+vcatch catch_drive 0 pwl(0 0 1.5u 0 1.5003u {vlogic} 1.6u {vlogic} 1.6003u 0)
 rdmp dmp_drive dmp 1k
 rhp hp_drive hp 1k
 rls ls_drive ls 1k
-xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 sliph_power
+rcatch catch_drive catch 1k
+xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 catch lxb_high sliph_power
 
 .options klu
 .tran 0.1n 1.7u 0 0.1n
@@ -41,6 +45,9 @@ let dead_damp_high_ns = (high_on - damp_off) * 1e9
 let dead_high_low_ns = (low_on - high_off) * 1e9
 let dead_low_damp_ns = (damp_on - low_off) * 1e9
 let high_off_ns = (high_off - 1.5e-6) * 1e9
-print dead_damp_high_ns dead_high_low_ns dead_low_damp_ns high_off_ns
+let damp_off_ns = (damp_off - 1e-6) * 1e9
+let high_on_ns = (high_on - 1.09e-6) * 1e9
+let damp_on_ns = (damp_on - 1.6e-6) * 1e9
+print dead_damp_high_ns dead_high_low_ns dead_low_damp_ns high_off_ns damp_off_ns high_on_ns damp_on_ns
 .endc
 .end
