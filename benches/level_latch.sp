@@ -65,7 +65,7 @@ set wr_vecnames
 
 * Find the first off-time with the level high throughout
 echo "level_latch: reference run"
-tran 1n 0.6u 0 5n
+tran 1n 1.0u 0 5n
 meas tran off_start when v(sls)=0.9 rise=1
 meas tran off_end when v(sls)=0.9 fall=1
 echo "reference $&off_start $&off_end" > level_latch_reference.txt
@@ -83,7 +83,7 @@ foreach offset -30 -2 0 2 15
   alterparam t_cross = $&crossing
   reset
   echo "level_latch: level falls $offset ns from the off-time start"
-  tran 1n 0.9u 0 5n
+  tran 1n 1.3u 0 5n
   wrdata level_latch_start_$offset v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1)
 end
 
@@ -93,7 +93,7 @@ foreach offset -1 0 1
   alterparam t_cross = $&crossing
   reset
   echo "level_latch: level falls $offset ns from the off-time end"
-  tran 1n 0.9u 0 5n
+  tran 1n 1.3u 0 5n
   wrdata level_latch_end_$offset v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1)
 end
 rusage time

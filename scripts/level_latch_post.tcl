@@ -39,12 +39,14 @@ proc judge {path start} {
         }
     }
 
-    # The mode at the end must be P_FLIP, at full logic levels
-    set final_flip 1
-    foreach name {v(state0) v(state1)} {
-        if {[lindex [waveform::column $table $name] end] < 0.9 * $supply} {
-            set final_flip 0
-        }
+    # The phase must end once, in P_FLIP
+    # What the mode does after that is not judged here, because the bench has
+    # no flip inductor and no ZCD.
+    set mode_flip [waveform::crossings $times [waveform::column $table v(state1)] [expr {0.5 * $supply}] rise]
+    set final_flip [expr {[llength $mode_flip] == 1}]
+    if {$final_flip} {
+        set side_bit [waveform::at $times [waveform::column $table v(state0)] [expr {[lindex $mode_flip 0] + 2e-9}]]
+        set final_flip [expr {$side_bit > 0.9 * $supply}]
     }
 
     # Outside 1 ns of the latch closing the decision is fixed by the latch
