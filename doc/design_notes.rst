@@ -185,10 +185,45 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - Reset is released at 1.92 ms, while P falls through 0.5 V, and the bench runs 8.6 ms and measures the first two flips.
    * - LXB falls to -0.88 to -1.01 V in every convert phase at every corner (``system`` and ``convert`` benches, rows ``node_low_system`` and ``node_low_convert``).
      - Between SHP opening and SLS closing (3.5 to 12.9 ns) the buck current of up to 6 mA flows through the SLS body diode, whose drain junction sits near 0.9 V at that current.
-     - Not mended. A larger ground diode on LXB would add several pF of switched capacitance, and a sensed SLS turn-on still leaves the diode conducting for a nanosecond or two. Both rows stand in the open items.
+     - Mended by the LXB catch clamp, see Buck pulse sequence below.
    * - In the ``powerup`` bench the first flip never ended, and the macro stayed in P_FLIP with every switch open.
      - With P discharged, pkp fired at P = 0 and started a flip in the wrong direction. The ZCD, already past its trip point, ended it 13 ns later, inside the 90 ns clock hold, so the mode clock stayed high and never gave the register a second edge.
      - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.
+
+Buck pulse sequence
+-------------------
+
+Each buck pulse now runs in three phases: on (SHP closed), off (SLS closed) and tail. The tail ends when ``sliph_lxb_sense`` sees LXB rise back above a few hundred mV, and only then does the next pulse close SHP, or, after the last pulse, SDMP close. The level detector output is latched as the off-time starts.
+
+SDMP does not close between pulses. It would close with the reverse current that builds up while the sense and the driver respond (0.35 to 0.43 mA in the ``convert`` bench), and when it opened for the next pulse that current would lift LXB by up to 8 kohm (the characteristic impedance of LB with the LXB capacitance) times the current, about 3 V, during SHP's turn-on. This was estimated, not simulated. SHP, SHN and SDMP therefore use ``sliph_pdrv_fast``, which has no turn-on delay, and the first pulse of a phase waits for the mode clock hold (about 90 ns) after SDMP opens. SLS keeps the delayed level shifter, so the dead time from the high side opening to SLS closing is 6.3, 13.5 and 3.8 ns at tt, slow and fast in the ``convert`` bench.
+
+The failures below were met on the ``convert`` bench (``signoff sim signoff/sliph.toml convert --corner CORNER``), on its debug copies that saved the driver gates, and on one-off DC and ramp decks of single cells run at the three corners and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every pulse after the first started with about 40% of the previous peak still in LB, and the peak grew to 5.85 mA at tt against 4 mA planned.
+     - The next pulse started as soon as SLS opened, while the tail still flowed through the SLS body diode, and SDMP closed only at the end of the phase.
+     - The tail phase waits for the sensed rise of LXB. The pulses now start at -0.39, -0.35 and -0.43 mA at tt, slow and fast, which is the current that charges LXB between the current zero and the closing of SHP, and every pulse of a phase peaks alike (3.8 mA at most at tt).
+   * - A sensed SLS turn-on could not keep LXB above -0.7 V.
+     - LXB carries only about 0.45 pF, so at 5 mA it falls from 3.8 V to -0.8 V in about 0.4 ns once SHP has opened (debug deck at tt). The tail at 40% of the peak also needs the diode: a DC sweep of the SLS body diode gives -0.72, -0.78 and -0.65 V at 2 mA at tt, slow and fast. A junction diode of 2000 um2 from the kit (pw2nd_05v5) drops more than the SLS junction, because its model has a low high-injection knee.
+     - The LXB catch clamp (``sliph_lxb_clamp``), a native NMOS (5 x W 100, L 0.9) with its gate grounded, in series with a 1.8 V enable switch that is on from the start of the off-time to the end of the tail. A DC sweep gives 6 mA at -0.39, -0.40 and -0.38 V at tt, slow and fast, and 20 to 46 pA of leakage when disabled with LXB at 3.6 to 4.5 V. The ``convert`` bench gives a lowest node of -0.31, -0.35 and -0.25 V.
+   * - A trial of the pulse former drew 40 nA from VDD at fast while idle.
+     - The output PMOS was copied from the clock hold at L 0.15, and it is off while the clock is low.
+     - L 0.25 at W 2.5. The clock hold itself has the same device and stands in the open items.
+   * - The mapped controller failed its bench with unknown states after the level was made unknown at the start of an off-time (``make logic``), while the RTL passed.
+     - The bench changed the level in the same instant as the off-time command, and in the mapped netlist the latch closes about 0.3 ns after that command.
+     - The bench makes the level unknown 1 ns after the off-time starts. The latch still closes within the pulse former's hold, before any register samples it.
+   * - In 2 of the 8 runs of the ``level_latch`` bench at tt, the mode left P_FLIP 90 ns after entering it, with no ZCD edge and no timeout.
+     - Not found. It came at the falling edge of the mode clock, in the controller's transistor cells, and a rerun of one of those cases alone stayed in P_FLIP, so the step control is suspected, as in the failures of the whole-circuit section above.
+     - The bench judges the decision and that the phase ends once in P_FLIP, not what follows, since it has no flip inductor. The case stands in the open items.
+   * - The conversion efficiency at fast fell from 90.2% to 84.3%.
+     - With every pulse starting near zero current, the fast-corner on-time, which runs 20 to 27% short (open item ``vot_fast``), gives peaks of 2.9 mA and 36 pulses a phase, each paying the gate energy of about 97 pJ (open item ``power_stage_fast``).
+     - Not mended here. The row (at least 70%) is met, and both causes stand in the open items.
 
 Attempts on the power row
 -------------------------

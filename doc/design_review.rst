@@ -135,7 +135,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L3
      - LXB reached 6.57 V with 2.59 mA of reverse LB current in the first convert.
      - serious
-     - Not seen since L5 was mended. With the first on-time generator LXB still reached 7.07 V at slow, where the last off-time ran past the current zero; with the generator mended at slow the highest node is 4.49, 4.50 and 4.81 V at tt, slow and fast. SDMP still closes through a fixed delay (V1).
+     - Not seen since L5 was mended. With the first on-time generator LXB still reached 7.07 V at slow, where the last off-time ran past the current zero; with the generator mended at slow the highest node is 4.49, 4.50 and 4.81 V at tt, slow and fast. SDMP now closes on the sensed end of the last tail (V1), and the ``convert`` bench gives 4.65, 4.65 and 4.85 V.
      - rows ``node_high_system``, ``node_low_system``, ``node_high_convert`` and ``node_low_convert`` at every corner
    * - L4
      - No flip completed from 2.0 V at tt and slow, nor at fast.
@@ -145,13 +145,13 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L5
      - The event-driven run stopped at the SHP gate as the first convert began: SDMP and SHP, then SHP and SLS, were on together.
      - serious
-     - Every pswitch driver and level shifter closes its switch through a turn-on delay and opens it at once.
-     - ``deadtime`` bench (``signoff sim signoff/sliph.toml deadtime``); ``system`` and ``convert`` benches complete at every corner
+     - SLS closes through a turn-on delay in its level shifter and every switch opens at once. SHP, SHN and SDMP close without delay, but only after the mode clock hold at the start of a phase or on the sensed tail end, when SLS and the other of the two are already open.
+     - row ``dead_time_convert`` (6.3, 13.5 and 3.8 ns at tt, slow and fast); ``deadtime`` bench; ``system`` and ``convert`` benches complete at every corner
    * - L6
      - Dead times and the pulse register's clock stretch were logic delays, with no meaning in an event-driven run.
      - serious
-     - The dead times now come from the drivers, and the delay cells are gone. The pulse register's clock is still stretched by a delay gate.
-     - ``deadtime`` bench for the dead times; the pulse clock stands in the open items
+     - The dead times come from the SLS driver and from the sensed pulse sequence, and the delay cells are gone. The pulse register's clock comes from an analog pulse former (``sliph_pulse_hold``, a hold of 1.7 to 4.6 ns), and its delay gate is gone.
+     - row ``dead_time_convert``, printed by the ``convert`` bench from its own pulses at every corner; the ``convert`` and ``level_latch`` benches run the pulse former
    * - L7
      - The on-time generator's own bench failed at slow and ran 27% short at fast.
      - serious
@@ -188,8 +188,8 @@ Review of the revision
    * - V1
      - SDMP closed a fixed time after SLS opened catches up to 1.3 mA, which circulates and adds to every later pulse.
      - serious
-     - Not built yet. SDMP still closes only at the end of a convert phase, through the same delayed driver.
-     - open items
+     - A pulse ends with a tail phase that lasts until ``sliph_lxb_sense`` sees LXB rise. The next pulse then closes SHP, and after the last pulse SDMP closes, both without a driver delay. An LXB catch clamp carries the tail at about -0.4 V. Pulses start at -0.39, -0.35 and -0.43 mA at tt, slow and fast, and the last pulse peaks at 2.5, 2.9 and 2.1 mA.
+     - row ``lb_start_convert`` (``convert`` bench prints ``lb_start_max_ma`` and ``last_peak_ma`` at every corner); controller bench cases for the tail and SDMP
    * - V2
      - A timed-out N_FLIP has passed its current zero, and opening SFLIP then takes LXF past 5 V within a nanosecond.
      - serious
@@ -203,8 +203,8 @@ Review of the revision
    * - V4
      - The buck samples the continuous-time level detector at toff_done, a race once in about 5,000 phases.
      - minor
-     - Not built yet.
-     - open items
+     - The level passes a kit latch that closes as the off-time starts and as the peak arrives, so each register samples a settled value.
+     - row ``level_latch_clean`` (``level_latch`` bench, controller as transistor cells, the level falls from 30 ns before to 15 ns after the off-time start and within 1 ns of its end); controller bench cases for a level that falls in the on-time, the off-time and the tail, turns unknown while latched, or moves just after the peak
    * - V5
      - RESET_N opens every switch at once, also with current in an inductor.
      - serious

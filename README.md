@@ -15,37 +15,41 @@ SLIPH is a storage-less piezoelectric harvester macro on SKY130. It charges a 3.
                |  SHN
    peak x2   ZCD x2   level   on-time gen   clock hold + Schmitt triggers
       \________\_________\_________/____________/
-                 sliph_ctrl (six modes, 47 sky130_fd_sc_hd cells)
+                 sliph_ctrl (six modes, 48 sky130_fd_sc_hd cells)
 ```
 
 The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP, N_CHARGE, N_CONVERT and N_FLIP. Each mode ends on one detector edge. A peak detector is blanked for 0.7 ms after each flip, a zero-crossing detector (ZCD) ends each flip at the LF current zero, a level detector decides whether to convert, and the on-time generator times each buck pulse and the 3 us flip timeout.
 
 ## Results
 
-Every figure below comes from schematic netlists (no block is drawn yet). The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models), and every analog block as transistors. The quiescent bench runs the controller as the kit's transistor cells. Figures are at the typical corner (tt, 3.3 V battery, 1.8 V logic, 27 C) with slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C) beside them where the row is judged there. The figures come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/sliph.toml`, report in `build/signoff/sliph/spec`) on this tree, which took 13 minutes of wall time on 8 cores; the figures that the row table does not hold are read from that run's logs under the same folder, and the dead times from `signoff sim signoff/sliph.toml deadtime --corner CORNER`.
+Every figure below comes from schematic netlists (no block is drawn yet). The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models), and every analog block as transistors. The quiescent bench runs the controller as the kit's transistor cells. Figures are at the typical corner (tt, 3.3 V battery, 1.8 V logic, 27 C) with slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 70 C) beside them where the row is judged there. The figures come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/sliph.toml`, report in `build/signoff/sliph/spec`) on this tree, which took 13 minutes of wall time on 8 cores; the figures that the row table does not hold are read from that run's logs under the same folder. The buck pulse sequence (sensed tail end, LXB catch clamp, level latch and pulse former) came after that run, so the convert, level latch, quiescent and system figures at typical, and the convert and level latch figures at slow and fast, were rerun with `signoff sim signoff/sliph.toml BENCH --corner CORNER`. The system figures still come from the design before that change: the four-period run at typical on this tree did not finish within the bench's 30-minute bound (see the open items).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Power into the battery, last two of four periods | 14.1 uW | 15.8 uW | 8.9 uW | `system` |
 | Flips and convert phases in the measured window | 4 and 4 | 4 and 4 | 4 and 4 | `system` |
 | CPU time of the four-period run | 10.6 min | 12.2 min | 9.1 min | `system` |
-| CPU time of the other whole-circuit benches at tt: flip (each level), convert, powerup, quiescent | 0.66 and 0.61, 2.1, 1.7, 0.64 min | | | `signoff sim signoff/sliph.toml BENCH --corner tt` on this tree |
+| CPU time of the other whole-circuit benches at tt: flip (each level), convert, powerup, quiescent | 0.66 and 0.61, 5.3, 1.7, 0.81 min | | | `signoff sim signoff/sliph.toml BENCH --corner tt` |
 | Highest node (P, N, LXF, LXB, switch common sources) | 4.49 V | 4.50 V | 4.81 V | `system` |
-| Lowest node (LXB in the buck dead time, open item) | -0.97 V | -1.01 V | -0.88 V | `system` |
+| Lowest node, before the LXB catch clamp (LXB in the buck dead time) | -0.97 V | -1.01 V | -0.88 V | `system` |
 | Most negative LB current | -0.008 mA | -0.11 mA | -0.007 mA | `system` |
 | Flip efficiency from 2.0 V | 0.924 | 0.892 | 0.915 | `flip`, vflip 2.0 |
 | Flip efficiency from 3.3 V (P at 3.19 V when pkp fires) | 0.898 | 0.883 | 0.898 | `flip`, vflip 3.3 |
 | Node range in the flip bench from 3.3 V (P, N, LXF, common sources) | -0.50 to 3.85 V | -0.56 to 3.25 V | -0.43 to 3.92 V | `flip`, vflip 3.3 |
-| Conversion efficiency of one convert phase | 90.3% | 91.1% | 90.2% | `convert` |
-| Energy taken from CP in that phase at tt | 34.5 nJ, 4.28 to 3.55 V in 2.36 us | | | `convert` |
-| Highest and most negative LB current in that phase at tt | 5.85 and -0.006 mA | | | `convert` |
+| Conversion efficiency of one convert phase | 90.2% | 91.8% | 84.3% | `convert` |
+| Energy taken from CP in that phase at tt | 33.8 nJ, 4.28 to 3.56 V in 7.19 us, 21 pulses | | | `convert` |
+| Highest and most negative LB current in that phase at tt | 3.80 and -0.40 mA | | | `convert` |
+| LB current as a pulse starts, largest of the phase | -0.39 mA | -0.35 mA | -0.43 mA | `convert` |
+| Peak of the last pulse | 2.51 mA | 2.94 mA | 2.14 mA | `convert` |
+| Node range in the convert bench (P, N, LXB, common sources) | -0.31 to 4.65 V | -0.35 to 4.65 V | -0.25 to 4.85 V | `convert` |
 | Quiescent power in charge mode | 0.338 uW | | | `quiescent` (controller as transistor cells) |
 | Peak-detection lag, 3 sigma of 20 mismatch samples | 14.2% of the half period | | | `peak` |
 | ZCD error after trim, 3 sigma of 20 mismatch samples | 4.77% of the half resonance period | | | `trim` |
 | ZCD error at mid codes, 3 sigma of 20 samples | 4.74% | | | `trim` |
 | On-time generator loop phase margin | 65.8 deg | 65.2 deg | 66.9 deg | `vot_loop` |
 | Longest of the first two flips after power-up | 2.37 us | 2.47 us | 2.25 us | `powerup` |
-| Least dead time, SDMP open to SHP closed | 5.5 ns | 13.0 ns | 3.1 ns | `deadtime` (signoff sim) |
+| Least dead time between SLS and the high side, from the convert pulses | 6.3 ns | 13.5 ns | 3.8 ns | `convert` |
+| Level latch runs with an unclean decision | 0 of 8 | 0 of 8 | 0 of 8 | `level_latch` |
 | Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
 
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints. The rows of the project's own (node range, power-up) are in `signoff/sliph.toml`; the specification's rows are in `signoff/sliph.limits.toml`, copied from the locked file.
