@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv
+RTL := rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 
 .PHONY: all netlists ctrl logic system tests signoff test clean
 

@@ -11,6 +11,8 @@ module sliph_ctrl (
     input  logic       toff_done,
     input  logic       tflip_done,
     input  logic       mode_clock,
+    input  logic       supply_ok,
+    input  logic       lxf_free,
     output logic       mode_trigger,
     output logic       flip_on,
     output logic       fpn,
@@ -26,6 +28,7 @@ module sliph_ctrl (
     output logic       fast,
     output logic       ton,
     output logic       tflip,
+    output logic       lxf_watch,
     output logic [2:0] state
 );
 
@@ -39,7 +42,8 @@ module sliph_ctrl (
 
     logic [2:0] mode;
     logic       side, charge, convert, flip;
-    logic       peak, crossing, zero_armed, flip_end;
+    logic       peak, crossing, zero_armed, zero_end, flip_end;
+    logic       keep_set, keep_clear_n, keep, mode_clear_n;
     logic       phase_off, stop, conv_end, pulse_on, pulse_off;
     logic       advance, pulse_step, pulse_clear_n;
     logic       pulse_clock;
@@ -54,9 +58,21 @@ module sliph_ctrl (
     assign crossing = side ? zcn : zcp;
 
     // Arm the ZCD once its output is seen low
-    sliph_arm zero_arm (.clear_n(flip & reset_n), .crossing(crossing), .armed(zero_armed));
+    sliph_arm zero_arm (.clear_n(flip & supply_ok), .crossing(crossing), .armed(zero_armed));
 
-    assign flip_end = flip & ((zero_armed & crossing) | tflip_done);
+    assign zero_end = flip & zero_armed & crossing;
+    assign flip_end = zero_end | (flip & tflip_done);
+
+    // Keep the N-side half on until LXF leaves its diode clamp
+    // A timed-out N_FLIP has passed its current zero, and in N_CHARGE a reset can
+    // come while the P_FLIP tail still flows, so in both cases the N-side half stays
+    // on and the LXF-side body diode carries the current. The half opens, and SCL
+    // closes, once the sense reports LXF a threshold below the common source.
+    // The set term is masked while the mode clock is high, because every bit of
+    // the mode changes between P_FLIP and N_CHARGE and the decode can glitch.
+    assign keep_set     = ~mode_clock & side & ((flip & tflip_done & ~zero_end) | (charge & ~reset_n));
+    assign keep_clear_n = supply_ok & ~lxf_free;
+    sliph_keep n_side_keep (.enable_n(supply_ok), .set(keep_set), .clear_n(keep_clear_n), .kept(keep));
 
     // Buck pulse sequence
     assign pulse_on  = convert & ~phase_off & ~stop;
@@ -64,7 +80,7 @@ module sliph_ctrl (
     assign conv_end  = convert & stop & ~phase_off;
 
     assign pulse_step    = convert & ((~phase_off & ton_done) | (phase_off & toff_done));
-    assign pulse_clear_n = reset_n & convert;
+    assign pulse_clear_n = supply_ok & convert;
 
     // Stretch the pulse register clock
     // A trigger term drops as soon as the register it clocks changes, which would
@@ -78,7 +94,7 @@ module sliph_ctrl (
             stop      <= 1'b0;
         end else begin
             phase_off <= ~phase_off;
-            stop      <= phase_off & ~above;
+            stop      <= phase_off & ~(above & reset_n);
         end
     end
 
@@ -92,37 +108,46 @@ module sliph_ctrl (
     assign advance = (charge & peak) | conv_end | flip_end;
     assign mode_trigger = advance & ~mode_clock;
 
-    always_ff @(posedge mode_clock or negedge reset_n) begin
-        if (!reset_n)
+    // Reset clears the register at once only in a charge mode, and in N_CHARGE only
+    // once the N-side half is kept. A flip or a convert under reset runs to its own
+    // end, and a convert then returns to the charge mode of its side. The clear
+    // waits for the clock hold to end, so a mode change never meets it halfway.
+    assign mode_clear_n = supply_ok & (reset_n | mode_clock | ~charge | (side & ~keep));
+
+    always_ff @(posedge mode_clock or negedge mode_clear_n) begin
+        if (!mode_clear_n)
             mode <= P_CHARGE;
         else if (charge)
             mode <= {side, ~above, 1'b1};
         else if (convert)
-            mode <= {side, 2'b11};
+            mode <= {side, reset_n, reset_n};
         else
             mode <= {~side, 2'b00};
     end
 
     // Switch drives
     // Dead times come from the drivers, which close a switch several ns after its
-    // command and open it at once. The SFLIP NMOS and the LXF-side PMOS half switch together.
-    assign flip_on = reset_n & flip & ~flip_end;
-    assign fpn   = reset_n & ((mode == P_FLIP) | (side & ~flip_end));
-    assign clamp = reset_n & ((~side & ~mode[1]) | ((mode == N_FLIP) & flip_end));
-    assign shp   = reset_n & ~side & pulse_on;
-    assign shn   = reset_n & side & pulse_on;
+    // command and open it at once. The SFLIP NMOS and the LXF-side PMOS half switch
+    // together. Reset leaves SDMP and SCL closed and opens no switch that can carry
+    // coil current.
+    assign flip_on = flip & ~flip_end;
+    assign fpn   = (mode == P_FLIP) | (side & ~zero_end) | keep;
+    assign clamp = (~side & ~mode[1] & ~keep) | ((mode == N_FLIP) & zero_end);
+    assign shp   = ~side & pulse_on;
+    assign shn   = side & pulse_on;
     // The low side and the off-time timer share one drive
-    assign sls   = reset_n & pulse_off;
-    assign sdmp  = reset_n & ~pulse_on & ~pulse_off;
+    assign sls   = pulse_off;
+    assign sdmp  = ~pulse_on & ~pulse_off;
 
     // Detector and timer enables
     assign armp  = reset_n & (mode == P_CHARGE);
     assign armn  = reset_n & (mode == N_CHARGE);
-    assign enzp  = reset_n & (mode == P_FLIP);
-    assign enzn  = reset_n & (mode == N_FLIP);
-    assign fast  = reset_n & convert;
-    assign ton   = reset_n & pulse_on;
-    assign tflip = reset_n & flip;
+    assign enzp  = mode == P_FLIP;
+    assign enzn  = mode == N_FLIP;
+    assign fast  = convert;
+    assign ton   = pulse_on;
+    assign tflip = flip;
+    assign lxf_watch = flip | keep;
     assign state = mode;
 
 endmodule

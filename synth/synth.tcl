@@ -7,7 +7,7 @@ file mkdir $out
 
 # Read cells and RTL
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
-read_slang rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_ctrl.sv --top sliph_ctrl
+read_slang rtl/sliph_pulse_stretch.sv rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv --top sliph_ctrl
 hierarchy -check -top sliph_ctrl
 
 # Map

@@ -12,16 +12,23 @@ module sliph_ctrl_tb;
     localparam logic [2:0] N_FLIP    = 3'b111;
 
     logic reset_n = 1'b1;
+    logic supply_ok;
+    logic tail_flowing = 1'b0;
     logic pkp = 0, pkn = 0, zcp = 0, zcn = 0, above = 0;
     logic ton_done = 0, toff_done = 0, tflip_done = 0;
     wire  mode_trigger, mode_clock;
-    wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip;
+    wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, lxf_watch;
+    wire  lxf_free;
     wire  [2:0] state;
 
     sliph_ctrl dut (.*);
 
     // Analog clock hold: rises with the trigger, falls about 90 ns after it
     assign #(0.5, 90) mode_clock = mode_trigger;
+
+    // LXF sense: LXF sits below the SFLIP common source unless SFLIP is on or a
+    // diode tail still flows
+    assign #5 lxf_free = lxf_watch & ~flip_on & ~tail_flowing;
 
     integer failures = 0;
     integer reset_unknowns = 0;
@@ -57,12 +64,13 @@ module sliph_ctrl_tb;
     // Switch rules that hold at every instant
     always @(shp or shn or sls or sdmp or flip_on or fpn or clamp) begin
         #0.01;
-        if (reset_n === 1'b1) begin
+        if (supply_ok === 1'b1) begin
             check(!(shp && sdmp), "SHP and SDMP on together");
             check(!(shn && sdmp), "SHN and SDMP on together");
             check(!(sls && (shp || shn)), "SLS on with a high-side switch");
             check(!(shp && shn), "SHP and SHN on together");
             check(!(clamp && flip_on), "LF clamp on during a flip");
+            check(!(clamp && fpn), "LF clamp on with the N-side half");
         end
     end
 
@@ -73,7 +81,7 @@ module sliph_ctrl_tb;
     function automatic integer unknown_outputs();
         logic [16:0] outputs;
         outputs = {flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, state};
-        return $countbits(outputs, 1'bx, 1'bz);
+        return $countbits(outputs, 1'bx, 1'bz) + $countbits(lxf_watch, 1'bx, 1'bz);
     endfunction
 
     // Wait for a mode with a bound
@@ -141,33 +149,69 @@ module sliph_ctrl_tb;
         end
         #(1500 + $urandom(seed) % 800);
         if (timeout) begin
+            // The current has passed its zero, and after an N_FLIP it flows on
+            // through the LXF-side body diode
+            tail_flowing = side;
             tflip_done = 1'b1;
         end else begin
             if (side) zcn = 1'b1; else zcp = 1'b1;
         end
         #0.5;
         check(!flip_on, "flip switches open on the ending edge");
-        check(fpn === !side, "N-side half stays on after P_FLIP only");
-        check(clamp === side, "LF clamp closes as N_FLIP ends");
+        check(fpn === (!side || timeout), "N-side half stays on after P_FLIP and a timeout");
+        check(clamp === (side && !timeout), "LF clamp closes as N_FLIP ends on its crossing");
         #5;
         check(state === (side ? P_CHARGE : N_CHARGE), "flip ends in the other charge");
+        if (side && timeout) tail_end();
         #30;
         zcp = 1'b0;
         zcn = 1'b0;
+    endtask
+
+    // The diode tail of a timed-out N_FLIP ends
+    task automatic tail_end();
+        check(fpn && !clamp, "N-side half kept and LF clamp open while the tail flows");
+        check(lxf_watch, "LXF sense on while the tail flows");
+        #(300 + $urandom(seed) % 1500);
+        check(fpn && !clamp, "N-side half kept until LXF leaves its clamp");
+        tail_flowing = 1'b0;
+        #10;
+        check(!fpn, "N-side half opens once LXF leaves its clamp");
+        #0.5;
+        check(clamp, "LF clamp closes after the N-side half opens");
+        check(!lxf_watch, "LXF sense off after the tail");
+    endtask
+
+    // A P_FLIP from P_CHARGE
+    task automatic p_flip_start();
+        wait_mode(P_CHARGE, 500, "in P_CHARGE before the flip");
+        above = 1'b0;
+        #1000 pkp = 1'b1;
+        #20 pkp = 1'b0;
+        check(state === P_FLIP, "peak below VR starts P_FLIP");
+    endtask
+
+    // Reset held in a charge mode
+    task automatic check_reset_state(input string what);
+        check(state === P_CHARGE, {what, ": P_CHARGE"});
+        check({flip_on, fpn, shp, shn, sls} === 5'b0, {what, ": SFLIP and buck switches open"});
+        check(sdmp && clamp, {what, ": SDMP and LF clamp closed"});
+        check({armp, armn, enzp, enzn, ton, tflip} === 6'b0, {what, ": detectors and timers off"});
     endtask
 
     initial begin
         $timeformat(-9, 1, " ns", 12);
 
         // Reset test
-        // Hold reset longer than the clock hold, as the macro needs
+        // The supply monitor clears the controller while VDD comes up, and both it
+        // and reset are held longer than the clock hold, as the macro needs.
         #1 reset_n = 1'b0;
-        #300;
+        supply_ok = 1'b0;
+        #150 supply_ok = 1'b1;
+        #150;
         reset_unknowns = unknown_outputs();
         check(reset_unknowns == 0, "no unknown output in reset");
-        check(state === P_CHARGE, "reset gives P_CHARGE");
-        check({flip_on, fpn, shp, shn, sls, sdmp, clamp} === 7'b0, "reset opens every switch");
-        check({armp, armn, enzp, enzn, ton, tflip} === 6'b0, "reset disables detectors and timers");
+        check_reset_state("reset");
         #20 reset_n = 1'b1;
         #20;
         reset_unknowns += unknown_outputs();
@@ -201,16 +245,82 @@ module sliph_ctrl_tb;
         if (state === N_CONVERT) convert(1'b1);
         flip(1'b1, 1'b0, 1'b0);
 
-        // Reset in the middle of a convert
-        above = 1'b1;
-        charge(1'b0, 1'b0);
-        if (state === P_CONVERT) begin
-            #100 reset_n = 1'b0;
-            #5;
-            check({flip_on, fpn, shp, shn, sls, sdmp, clamp} === 7'b0, "reset in convert opens every switch");
-            check(state === P_CHARGE, "reset in convert gives P_CHARGE");
-            #300 reset_n = 1'b1;
-        end
+        // Reset inside an on-time
+        // The pulse runs through its on-time and off-time, and no pulse follows.
+        wait_mode(P_CHARGE, 500, "in P_CHARGE before the convert");
+        #1000 above = 1'b1;
+        pkp = 1'b1;
+        #20 pkp = 1'b0;
+        check(state === P_CONVERT, "peak above VR starts a convert");
+        @(posedge shp);
+        #20 reset_n = 1'b0;
+        #1;
+        check(shp, "reset leaves the on-time running");
+        @(posedge sls);
+        #0.5;
+        check(!shp, "the on-time ends on its timer under reset");
+        @(negedge sls);
+        #1;
+        check(!shp && !shn, "no pulse starts under reset");
+        wait_mode(P_CHARGE, 500, "a convert under reset returns to P_CHARGE");
+        check_reset_state("reset in convert");
+        #300 reset_n = 1'b1;
+        above = 1'b0;
+
+        // Reset at the peak of a P_FLIP
+        // The flip ends on its crossing, then the N-side half opens once LXF is free.
+        p_flip_start();
+        #1200 reset_n = 1'b0;
+        #1;
+        check(flip_on && fpn, "reset leaves the flip running");
+        #500 zcp = 1'b1;
+        #0.5;
+        check(!flip_on && fpn, "the flip under reset ends on its crossing");
+        wait_mode(P_CHARGE, 500, "a flip under reset reaches P_CHARGE");
+        #20;
+        check_reset_state("reset after a P_FLIP");
+        zcp = 1'b0;
+        #300 reset_n = 1'b1;
+
+        // Reset at the peak of an N_FLIP that times out
+        p_flip_start();
+        #500 zcp = 1'b1;
+        #50 zcp = 1'b0;
+        wait_mode(N_CHARGE, 500, "P_FLIP ends");
+        #1000 pkn = 1'b1;
+        #20 pkn = 1'b0;
+        check(state === N_FLIP, "peak below VR starts N_FLIP");
+        #1200 reset_n = 1'b0;
+        #1;
+        check(flip_on && fpn, "reset leaves the N_FLIP running");
+        #1000;
+        tail_flowing = 1'b1;
+        tflip_done = 1'b1;
+        #0.5;
+        check(!flip_on && fpn && !clamp, "a timed-out N_FLIP under reset keeps the N-side half");
+        #5;
+        check(state === P_CHARGE, "a timed-out N_FLIP under reset reaches P_CHARGE");
+        tail_end();
+        check_reset_state("reset after a timed-out N_FLIP");
+        #300 reset_n = 1'b1;
+
+        // Reset in N_CHARGE
+        p_flip_start();
+        #500 zcp = 1'b1;
+        #50 zcp = 1'b0;
+        wait_mode(N_CHARGE, 500, "P_FLIP ends");
+        #500 reset_n = 1'b0;
+        #20;
+        check_reset_state("reset in N_CHARGE");
+        #300 reset_n = 1'b1;
+
+        // Supply lost and restored
+        #100 supply_ok = 1'b0;
+        #10;
+        check(state === P_CHARGE, "supply monitor: P_CHARGE");
+        check({flip_on, fpn, shp, shn, sls} === 5'b0, "supply monitor: SFLIP and buck switches open");
+        check(sdmp && clamp, "supply monitor: SDMP and LF clamp closed");
+        #150 supply_ok = 1'b1;
 
         $display("sliph_ctrl_tb: %0d cycles, %0d pulses, %0d checks", cycles, pulses, checks);
         $display("failures = %0d", failures);
