@@ -21,7 +21,7 @@ vls ls_drive 0 pwl(0 0 1.5u 0 1.5003u {vlogic} 1.55u {vlogic} 1.5503u 0)
 rdmp dmp_drive dmp 1k
 rhp hp_drive hp 1k
 rls ls_drive ls 1k
-xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 sliph_power
+xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 0 bat 0 free sliph_power
 
 .options klu
 .tran 0.1n 1.7u 0 0.1n

@@ -29,6 +29,11 @@ vvdd vdd_cell 0 {vlogic}
 rvdd vdd_cell vdd 0.5
 ibias vdd ibias 50n
 
+* Start just after power-up
+* The supply monitor starts out holding, as it does while VDD comes up, so its
+* clear sets the controller's state before the run begins.
+.ic v(xdut.xmonitor.x) = {vdd}
+
 * Reset through a driver impedance
 vreset reset_drive 0 pwl(0 0 {reset_release} 0 {reset_release + 2n} {vlogic})
 rreset reset_drive reset_n 1k

@@ -18,7 +18,7 @@ vna na 0 0
 rtona ton tona 1k
 rtoffa toff toffa 1k
 rflipa tflip tflipa 1k
-xa pa na bat tona toffa tflipa ona offa flipa ibias vdd 0 sliph_vot
+xa pa na bat tona toffa tflipa ona offa flipa ibias vdd 0 0 sliph_vot
 cona ona 0 5f
 xonloada ona 0 0 vdd vdd ona_b sky130_fd_sc_hd__inv_1
 coffa offa 0 5f
@@ -31,7 +31,7 @@ vnb nb 0 0
 rtonb ton tonb 1k
 rtoffb toff toffb 1k
 rflipb tflip tflipb 1k
-xb pb nb bat tonb toffb tflipb onb offb flipb ibias vdd 0 sliph_vot
+xb pb nb bat tonb toffb tflipb onb offb flipb ibias vdd 0 0 sliph_vot
 conb onb 0 5f
 xonloadb onb 0 0 vdd vdd onb_b sky130_fd_sc_hd__inv_1
 coffb offb 0 5f
@@ -44,7 +44,7 @@ vnc nc 0 0
 rtonc ton tonc 1k
 rtoffc toff toffc 1k
 rflipc tflip tflipc 1k
-xc pc nc bat tonc toffc tflipc onc offc flipc ibias vdd 0 sliph_vot
+xc pc nc bat tonc toffc tflipc onc offc flipc ibias vdd 0 0 sliph_vot
 conc onc 0 5f
 xonloadc onc 0 0 vdd vdd onc_b sky130_fd_sc_hd__inv_1
 coffc offc 0 5f
@@ -57,7 +57,7 @@ vnd nd 0 0
 rtond ton tond 1k
 rtoffd toff toffd 1k
 rflipd tflip tflipd 1k
-xd pd nd bat tond toffd tflipd ond offd flipd ibias vdd 0 sliph_vot
+xd pd nd bat tond toffd tflipd ond offd flipd ibias vdd 0 0 sliph_vot
 cond ond 0 5f
 xonloadd ond 0 0 vdd vdd ond_b sky130_fd_sc_hd__inv_1
 coffd offd 0 5f
@@ -70,7 +70,7 @@ vne ne 0 0
 rtone ton tone 1k
 rtoffe toff toffe 1k
 rflipe tflip tflipe 1k
-xe pe ne bat tone toffe tflipe one offe flipe ibias vdd 0 sliph_vot
+xe pe ne bat tone toffe tflipe one offe flipe ibias vdd 0 0 sliph_vot
 cone one 0 5f
 xonloade one 0 0 vdd vdd one_b sky130_fd_sc_hd__inv_1
 coffe offe 0 5f
@@ -83,7 +83,7 @@ vnf nf 0 0
 rtonf ton tonf 1k
 rtofff toff tofff 1k
 rflipf tflip tflipf 1k
-xf pf nf bat tonf tofff tflipf onf offf flipf ibias vdd 0 sliph_vot
+xf pf nf bat tonf tofff tflipf onf offf flipf ibias vdd 0 0 sliph_vot
 conf onf 0 5f
 xonloadf onf 0 0 vdd vdd onf_b sky130_fd_sc_hd__inv_1
 cofff offf 0 5f

@@ -14,8 +14,8 @@ von ton 0 {vlogic}
 rton ton ton_in 1k
 
 * copy 1 opens the on-current loop, copy 2 the battery loop
-x1 p n bat ton_in 0 0 done1 off1 flip1 ibias vdd 0 sliph_vot
-x2 p n bat ton_in 0 0 done2 off2 flip2 ibias vdd 0 sliph_vot
+x1 p n bat ton_in 0 0 done1 off1 flip1 ibias vdd 0 0 sliph_vot
+x2 p n bat ton_in 0 0 done2 off2 flip2 ibias vdd 0 0 sliph_vot
 
 * break each loop with a large L for DC and a large C for the AC injection
 lbreak1 x1.x x1.fb1 1k

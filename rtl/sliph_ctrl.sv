@@ -67,7 +67,7 @@ module sliph_ctrl (
     // A timed-out N_FLIP has passed its current zero, and in N_CHARGE a reset can
     // come while the P_FLIP tail still flows, so in both cases the N-side half stays
     // on and the LXF-side body diode carries the current. The half opens, and SCL
-    // closes, once the sense reports LXF a threshold below the common source.
+    // closes, once the sense reports that the diode tail has ended.
     // The set term is masked while the mode clock is high, because every bit of
     // the mode changes between P_FLIP and N_CHARGE and the decode can glitch.
     assign keep_set     = ~mode_clock & side & ((flip & tflip_done & ~zero_end) | (charge & ~reset_n));
@@ -147,7 +147,7 @@ module sliph_ctrl (
     assign fast  = convert;
     assign ton   = pulse_on;
     assign tflip = flip;
-    assign lxf_watch = flip | keep;
+    assign lxf_watch = keep;
     assign state = mode;
 
 endmodule

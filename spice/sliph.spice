@@ -3,10 +3,12 @@
 .subckt sliph P N LXF LXB BAT VDD VSS IBIAS RESET_N PHASE0 PHASE1 PHASE2 PHASE3
 + TRIMP0 TRIMP1 TRIMP2 TRIMP3 TRIMN0 TRIMN1 TRIMN2 TRIMN3 STATE0 STATE1 STATE2
 
-* Bias and power stage
+* Bias, supply monitor and power stage
 xbias IBIAS VSS sliph_bias
+xmonitor VDD BAT VSS hold hold_n supply_ok sliph_supply_monitor
 * The SFLIP NMOS and its LXF-side PMOS half share one drive
-xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp sliph_power
+xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp hold hold_n lxf_watch lxf_free
++ sliph_power
 
 * Detectors
 * zcn is the zcp cell with its terminals swapped
@@ -27,15 +29,15 @@ xlevel P N BAT fast above IBIAS VDD VSS sliph_level
 
 * Timing
 * The off-time timer runs while the low side is on
-xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS sliph_vot
+xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS hold sliph_vot
 
 * Controller
 * Mode register clock hold
 * Keeps the mode clock high for about 90 ns after the mode change cuts the trigger.
 xhold mode_trigger mode_clock VDD VSS sliph_clock_hold
 
-xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock mode_trigger flip_on fpn shp shn sls sdmp clamp
-+ armp armn enzp enzn fast ton tflip STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
+xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock supply_ok lxf_free mode_trigger flip_on fpn
++ shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip lxf_watch STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
 
 * Wire loads between blocks
 * Estimated at 0.2 fF/um over the block-to-block distances of a 300 um macro.
@@ -63,4 +65,9 @@ cw22 ton VSS 20f
 cw24 tflip VSS 20f
 cw25 mode_trigger VSS 20f
 cw26 mode_clock VSS 20f
+cw27 supply_ok VSS 20f
+cw28 lxf_free VSS 20f
+cw29 lxf_watch VSS 20f
+cw30 hold VSS 60f
+cw31 hold_n VSS 40f
 .ends sliph

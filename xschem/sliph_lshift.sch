@@ -15,6 +15,8 @@ C {devices/iopin.sym} 100 -560 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} 100 -520 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} 100 -480 0 0 {name=p4 lab=BAT}
 C {devices/iopin.sym} 100 -440 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} 100 -400 0 0 {name=p6 lab=HOLD}
+C {devices/iopin.sym} 100 -360 0 0 {name=p7 lab=HOLD_N}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M1
 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,3 +208,36 @@ C {devices/lab_pin.sym} 980 700 0 0 {name=lMD6g lab=DLB}
 C {devices/lab_pin.sym} 1020 730 0 0 {name=lMD6s lab=VSS}
 C {devices/lab_pin.sym} 1020 700 0 0 {name=lMD6b lab=VSS}
 T {Releases the latch-setting NMOS at once} 1040 690 0 0 0.2 0.2 {}
+T {Supply hold: with VDD low both inputs are off and the latch keeps any state, so the monitor forces it off} 300 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1000 0 0 {name=MH1
+W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 970 0 0 {name=lMH1t lab=BAT}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=lMH1g lab=HOLD_N}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=lMH1u lab=OUTB}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=lMH1b lab=BAT}
+T {Lifts OUTB, which floats when the latch is on, so the output PMOS lets go} 340 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1000 0 0 {name=MH2
+W=4 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=lMH2t lab=OUT}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=lMH2g lab=HOLD}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=lMH2u lab=VSS}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=lMH2b lab=VSS}
+T {Pulls the switch gate down once the output PMOS is off} 1040 990 0 0 0.2 0.2 {}
