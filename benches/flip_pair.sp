@@ -46,11 +46,11 @@ let lf_at_end_ma = lf_at_end * 1e3
 print p_level p_flip_us n_level n_flip_us lf_at_end_ma
 
 * LF clamp after the N_FLIP end
-* SCL conducts once its source-gate voltage passes 1 V. A few us after the end
-* it must hold LXF at P.
+* SCL conducts once its source-gate voltage passes 1 V. From 5 us after the end,
+* which leaves a timed-out flip's diode tail about 2 us to end, it must hold LXF at P.
 let scl_vsg = v(xdut.xpower.cscl) - v(xdut.xpower.gcl)
 let lxf_offset = abs(v(lxf) - v(p))
-let settle = n_end + 2e-6
+let settle = n_end + 5e-6
 let window = n_end + 20e-6
 meas tran clamp_on when scl_vsg=1 rise=last
 let clamp_delay_us = (clamp_on - n_end) * 1e6

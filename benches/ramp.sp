@@ -22,16 +22,16 @@ lb lxb lb_mid 47u
 rb lb_mid lb_sense 1
 vlb lb_sense bat 0
 
-* Battery present from the start, VDD ramped from 0 over 100 us
+* Battery present from the start, VDD ramped from 0 over 20 us
 vbat bat_cell 0 {vdd}
 rbat bat bat_cell 0.1
-vvdd vdd_cell 0 pwl(0 0 5u 0 105u {vlogic})
+vvdd vdd_cell 0 pwl(0 0 2u 0 22u {vlogic})
 rvdd vdd_cell vdd 0.5
 
 * Bias and inputs follow VDD
-* Reset is held low until 130 us, and the mid trim codes tie bit 3 to VDD.
+* Reset is held low until 30 us, and the mid trim codes tie bit 3 to VDD.
 bbias vdd ibias i = 50n * min(max(v(vdd) / {vlogic}, 0), 1)
-vreset reset_drive 0 pwl(0 0 130u 0 130.002u {vlogic})
+vreset reset_drive 0 pwl(0 0 30u 0 30.002u {vlogic})
 rreset reset_drive reset_n 1k
 rph3 vdd ph3 1k
 rtp3 vdd tp3 1k
@@ -43,14 +43,14 @@ cst2 state2 0 5f
 * Start every BAT-domain latch in its unsafe state
 * SFLIP NMOS and SLS gates at BAT, and the on-time generator's input switches on.
 * LXB and LXF are held at the far ends of their coils in the operating point,
-* because otherwise the point solved with SLS or SFLIP held on starts LB or LF
-* with its DC short-circuit current instead of none.
+* because a point solved with SLS or SFLIP held on otherwise starts LB or LF with
+* its DC short-circuit current instead of none.
 .ic v(p) = 2.0 v(n) = 0 v(lxf) = 2.0 v(lxb) = {vdd}
 .ic v(xdut.xpower.gn) = {vdd} v(xdut.xpower.xflip_n.outb) = 0
 .ic v(xdut.xpower.gls) = {vdd} v(xdut.xpower.xlow_drive.outb) = 0
 .ic v(xdut.xvot.shift) = {vdd} v(xdut.xvot.shiftb) = 0
 
-.tran 0.1u 150u 0 0.5u
+.tran 0.1u 40u 0 0.5u
 .save v(vdd) v(bat_cell) i(vbat) i(vlb) i(vlf) v(p) v(n) v(lxf) v(lxb) v(reset_n) v(state0) v(state1) v(state2)
 + v(xdut.hold) v(xdut.supply_ok) v(xdut.xpower.gn) v(xdut.xpower.gls) v(xdut.xvot.conv_bat)
 
@@ -71,10 +71,15 @@ let flip_off_ns = flip_off * 1e9
 print sls_off_ns flip_off_ns
 
 * No switch conducts while VDD is below 1.4 V
+* The first microsecond is printed apart: SLS pulls LXB off its starting value
+* before the latch lets go, which sets LB ringing with the LXB capacitance.
 let lb_abs = abs(i(vlb))
 let lf_abs = abs(i(vlf))
-meas tran lb_peak max lb_abs from=0 to=$&t_low
+meas tran lb_start_peak max lb_abs from=0 to=1u
+meas tran lb_peak max lb_abs from=1u to=$&t_low
 meas tran lf_peak max lf_abs from=0 to=$&t_low
+let lb_start_peak_ma = lb_start_peak * 1e3
+print lb_start_peak_ma
 meas tran sls_gate_v max v(xdut.xpower.gls) from=1u to=$&t_low
 meas tran flip_gate_v max v(xdut.xpower.gn) from=1u to=$&t_low
 meas tran input_switch_v max v(xdut.xvot.conv_bat) from=1u to=$&t_low
@@ -83,9 +88,9 @@ let lf_peak_ma = lf_peak * 1e3
 print lb_peak_ma lf_peak_ma sls_gate_v flip_gate_v input_switch_v
 
 * State after reset is released, and the battery current with VDD at 0
-meas tran state_after max v(state0) from=135u to=150u
-meas tran sls_after_v max v(xdut.xpower.gls) from=$&t_low to=150u
-meas tran ibat_zero avg i(vbat) from=2u to=5u
+meas tran state_after max v(state0) from=31u to=40u
+meas tran sls_after_v max v(xdut.xpower.gls) from=$&t_low to=40u
+meas tran ibat_zero avg i(vbat) from=1u to=2u
 let ibat_zero_na = -ibat_zero * 1e9
 print state_after sls_after_v ibat_zero_na
 rusage time

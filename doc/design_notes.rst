@@ -190,6 +190,37 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - With P discharged, pkp fired at P = 0 and started a flip in the wrong direction. The ZCD, already past its trip point, ended it 13 ns later, inside the 90 ns clock hold, so the mode clock stayed high and never gave the register a second edge.
      - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.
 
+Mode changes
+------------
+
+A timed-out N_FLIP ends as a P_FLIP does. The NMOS and the LXF-side half open, and the N-side half is kept on by a latch in the controller, so the reversed current reaches N through the LXF-side body diode. The LXF release sense (``sliph_lxf_sense``) reports when that tail has ended, and only then does the N-side half open and SCL close. SCL has its own driver (``sliph_clamp_driver``), which starts its turn-on delay only while the SFLIP NMOS gate is low and neither SFLIP PMOS half has gate drive. Reset never opens a switch that can carry coil current. A flip under reset ends on its crossing or timeout, a pulse ends through its off-time, and the controller then rests in P_CHARGE with SDMP and SCL closed. The supply monitor (``sliph_supply_monitor``) holds every BAT-domain latch off and clears the controller until VDD is good. The failures below were met on the benches that each row names (``signoff sim signoff/sliph.toml BENCH --corner CORNER``) and on debug copies of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Once reset no longer cleared the mode register during a flip or a convert, the controller bench left every output unknown after reset.
+     - A reset that waits for the flip or pulse in progress cannot clear a register whose state is unknown, as it is at power-up.
+     - The supply monitor clears the controller (``supply_ok``) while VDD is low, and the harness starts the monitor holding, as it does while VDD comes up.
+   * - The N-side keep latch was set at the end of a P_FLIP that timed out (controller bench).
+     - All three mode bits change between P_FLIP and N_CHARGE, so the decode of N_FLIP glitched while the timeout was still high.
+     - The set term is masked while the mode clock is high.
+   * - After a timed-out N_FLIP from 3.7 V the N-side half stayed on and SCL never closed (``flip_pair``, tt, ZCD disabled).
+     - The first sense looked for LXF a PMOS threshold below the SFLIP common source. With its drain at N near ground the N-side half conducts only while the common source is a threshold above ground, so the tail ended with P and LXF at 1.22 V and the common source at 0.74 V, and LXF never fell below it.
+     - The sense also reports the tail as ended once a 1/1600 replica of the N-side half, gate at ground, stops conducting, and it confirms either condition for about 30 ns, so the few ns in which the diode takes over at the timeout never reach the controller.
+   * - The supply monitor released at 1.74 V at tt and 1.87 V at slow, above the slow corner's 1.6 V supply (monitor sizing deck).
+     - The VDD-sensing stack was too narrow for the latch pull-up.
+     - A 20 um stack and a pull-up of two 20 um long devices in series: release at 1.25 V at tt, 1.45 V at slow and 1.07 V at fast.
+   * - The release sense gave no operating point at slow.
+     - Its 1.8 V sink had L = 20 um, outside the range that the kit's models cover at ss.
+     - L = 8 um.
+   * - The first supply-ramp run showed 80 mA in LB.
+     - The operating point was solved with SLS held on by ``.ic``, so LB started with its DC short-circuit current.
+     - The operating point also holds LXB at BAT, so LB starts with none.
+
 Attempts on the power row
 -------------------------
 

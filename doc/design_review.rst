@@ -160,8 +160,8 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L8
      - The LF clamp was never seen at a real N_FLIP end, the trim checked late edges only up to 4.0 V, and the flow's trigger clocks did not exist.
      - minor
-     - Not built yet.
-     - open items
+     - The ``flip_pair`` bench runs a P_FLIP and an N_FLIP and watches SCL after the N_FLIP, ended by the ZCD or by the timeout. The trim and the flow clocks are not built yet.
+     - rows ``lf_clamp_gate`` and ``lf_clamp_offset`` (ZCD end, from 3.3 V) and ``lf_clamp_gate_timeout`` and ``lf_clamp_offset_timeout`` (timeout, from 1.5 and 3.7 V), every corner; trim and flow in the open items
    * - L9
      - At fast the disabled ZCD drew 295 nA, the level detector 32 nA in slow mode and the buck 96.7 pJ a pulse in gate energy.
      - minor
@@ -193,13 +193,13 @@ Review of the revision
    * - V2
      - A timed-out N_FLIP has passed its current zero, and opening SFLIP then takes LXF past 5 V within a nanosecond.
      - serious
-     - Not built yet.
-     - open items
+     - A timed-out N_FLIP opens the NMOS and the LXF-side half and keeps the N-side half on until the LXF release sense reports the diode tail over. SCL has its own driver, which closes only while the three SFLIP gates are sensed off.
+     - rows ``node_high_timeout`` and ``node_low_timeout`` (``flip_pair`` with both ZCDs held low, from 1.5 and 3.7 V, every corner); controller bench cases for the timeout and its tail
    * - V3
      - With the battery present before VDD, a level-shifter latch settles either way and SLS can short the battery through LB.
      - serious
-     - Not built yet.
-     - open items
+     - The supply monitor holds both level shifters and the on-time generator's input-switch latch off, and clears the controller, until VDD is good.
+     - rows ``ramp_lb_current``, ``ramp_lf_current``, ``ramp_sls_gate`` and ``ramp_flip_gate`` (``ramp`` bench, controller as transistors, latches started on, every corner); ``quiescent`` row for the monitor's cost
    * - V4
      - The buck samples the continuous-time level detector at toff_done, a race once in about 5,000 phases.
      - minor
@@ -208,5 +208,5 @@ Review of the revision
    * - V5
      - RESET_N opens every switch at once, also with current in an inductor.
      - serious
-     - Not built yet.
-     - open items
+     - A flip under reset ends on its crossing or timeout and a pulse through its off-time. The controller then rests in P_CHARGE with SDMP and SCL closed.
+     - rows ``node_high_reset`` and ``node_low_reset`` (``reset`` bench, reset at the peak flip current and inside the first on-time, every corner); controller bench cases for reset in an on-time, at the peak of a P_FLIP, in a timed-out N_FLIP and in N_CHARGE
