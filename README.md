@@ -15,7 +15,7 @@ SLIPH is a storage-less piezoelectric harvester macro on SKY130. It charges a 3.
                |  SHN
    peak x2   ZCD x2   level   on-time gen   clock hold + Schmitt triggers
       \________\_________\_________/____________/
-                 sliph_ctrl (six modes, 47 sky130_fd_sc_hd cells)
+                 sliph_ctrl (six modes, 53 sky130_fd_sc_hd cells)
 ```
 
 The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP, N_CHARGE, N_CONVERT and N_FLIP. Each mode ends on one detector edge. A peak detector is blanked for 0.7 ms after each flip, a zero-crossing detector (ZCD) ends each flip at the LF current zero, a level detector decides whether to convert, and the on-time generator times each buck pulse and the 3 us flip timeout.
@@ -49,6 +49,25 @@ Every figure below comes from schematic netlists (no block is drawn yet). The wh
 | Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
 
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints. The rows of the project's own (node range, power-up) are in `signoff/sliph.toml`; the specification's rows are in `signoff/sliph.limits.toml`, copied from the locked file.
+
+### Mode changes
+
+A timed-out N_FLIP keeps the SFLIP N-side half on until a sense reports that the diode tail has ended, and only then does SCL close, through its own driver interlocked with the three SFLIP gates. Reset lets a flip end on its crossing or timeout and a pulse through its off-time, then holds P_CHARGE with SDMP and SCL closed. A BAT-domain supply monitor holds both level shifters and the on-time generator's input-switch latch off, and clears the controller, until VDD is good. The figures below come from `signoff sim signoff/sliph.toml BENCH --corner CORNER --at NAME=VALUE` runs on this tree, one run each. `flip_pair` holds both ZCD outputs low for the timeout rows (`zcd_enabled=0`).
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Node range with both flips timed out, from 1.5 V | -0.57 to 3.16 V | -0.73 to 3.04 V | -0.65 to 3.16 V | `flip_pair`, vflip 1.5 |
+| Node range with both flips timed out, from 3.7 V | -0.62 to 4.34 V | -0.88 to 3.60 V | -0.44 to 4.43 V | `flip_pair`, vflip 3.7 |
+| N_FLIP timeout and LF current at its end, from 3.7 V | 2.71 us, 18.5 mA | 2.62 us, 8.8 mA | 2.52 us, 8.9 mA | `flip_pair`, vflip 3.7 |
+| SCL closed after a timed-out N_FLIP, from 3.7 V | 1.43 us | 0.89 us | 1.93 us | `flip_pair`, vflip 3.7 |
+| SCL closed after an N_FLIP ended by the ZCD, from 3.3 V | 6 ns | 14 ns | 3 ns | `flip_pair`, vflip 3.3, zcd_enabled 1 |
+| Node range, reset at the peak flip current (49 mA) | -0.50 to 4.00 V | -0.69 to 3.62 V | -0.48 to 4.29 V | `reset`, reset_case 0 |
+| Node range, reset inside the first on-time | -0.84 to 4.92 V | -0.94 to 4.49 V | -0.76 to 5.34 V | `reset`, reset_case 1 |
+| VDD at which the monitor releases | 1.27 V | 1.47 V | 1.09 V | `ramp` |
+| SLS and SFLIP NMOS latches let go after the start | 1.1 and 4.5 ns | 1.1 and 4.3 ns | 1.2 and 4.8 ns | `ramp` |
+| Largest LF current and SLS gate while VDD is below 1.4 V | 0.40 mA, 10 mV | 0.30 mA, 6 mV | 0.34 mA, 9 mV | `ramp` |
+| Quiescent power in charge mode | 0.338 uW | | | `quiescent` |
+| Flip efficiency from 2.0 and 3.3 V | 0.924 and 0.897 | | | `flip` |
 
 ## Tools
 
