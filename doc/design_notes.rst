@@ -210,7 +210,7 @@ A timed-out N_FLIP ends as a P_FLIP does. The NMOS and the LXF-side half open, a
      - The set term is masked while the mode clock is high.
    * - After a timed-out N_FLIP from 3.7 V the N-side half stayed on and SCL never closed (``flip_pair``, tt, ZCD disabled).
      - The first sense looked for LXF a PMOS threshold below the SFLIP common source. With its drain at N near ground the N-side half conducts only while the common source is a threshold above ground, so the tail ended with P and LXF at 1.22 V and the common source at 0.74 V, and LXF never fell below it.
-     - The sense also reports the tail as ended once a 1/1600 replica of the N-side half, gate at ground, stops conducting, and it confirms either condition for about 30 ns, so the few ns in which the diode takes over at the timeout never reach the controller.
+     - The sense also reports the tail as ended once a 1/1600 replica of the N-side half, gate at ground, stops conducting, and it confirms either condition for 23 to 80 ns over the corners (block deck), so the few ns in which the diode takes over at the timeout never reach the controller.
    * - The supply monitor released at 1.74 V at tt and 1.87 V at slow, above the slow corner's 1.6 V supply (monitor sizing deck).
      - The VDD-sensing stack was too narrow for the latch pull-up.
      - A 20 um stack and a pull-up of two 20 um long devices in series: release at 1.25 V at tt, 1.45 V at slow and 1.07 V at fast.

@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 1680 500 0 0 {name=lM13g lab=IDLE}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=lM13u lab=UP}
 C {devices/lab_pin.sym} 1720 500 0 0 {name=lM13b lab=VDD}
 T {L 0.25 against hot leakage} 1740 490 0 0 0.2 0.2 {}
-T {Confirm for about 30 ns, release at once} 300 680 0 0 0.3 0.3 {}
+T {Confirm for 23 to 80 ns over the corners, release at once} 300 680 0 0 0.3 0.3 {}
 T {The diode takes over within a few ns of the SFLIP gates opening, and this delay hides that step from the controller} 300 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 850 0 0 {name=M14
 W=0.42 L=4 nf=1 mult=1
