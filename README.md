@@ -65,7 +65,7 @@ A timed-out N_FLIP keeps the SFLIP N-side half on until a sense reports that the
 | Node range, reset inside the first on-time | -0.84 to 4.92 V | -0.94 to 4.49 V | -0.76 to 5.34 V | `reset`, reset_case 1 |
 | VDD at which the monitor releases | 1.27 V | 1.47 V | 1.09 V | `ramp` |
 | SLS and SFLIP NMOS latches let go after the start | 1.1 and 4.5 ns | 1.1 and 4.3 ns | 1.2 and 4.8 ns | `ramp` |
-| Largest LF current and SLS gate while VDD is below 1.4 V | 0.40 mA, 10 mV | 0.30 mA, 6 mV | 0.34 mA, 9 mV | `ramp` |
+| Largest LB and LF current and SLS gate while VDD is below 1.4 V (LB from 1 us) | 1.07 mA, 0.40 mA, 10 mV | 0.06 mA, 0.30 mA, 6 mV | 0.93 mA, 0.34 mA, 9 mV | `ramp` |
 | Quiescent power in charge mode | 0.338 uW | | | `quiescent` |
 | Flip efficiency from 2.0 and 3.3 V | 0.924 and 0.897 | | | `flip` |
 
