@@ -3,10 +3,12 @@
 .subckt sliph P N LXF LXB BAT VDD VSS IBIAS RESET_N PHASE0 PHASE1 PHASE2 PHASE3
 + TRIMP0 TRIMP1 TRIMP2 TRIMP3 TRIMN0 TRIMN1 TRIMN2 TRIMN3 STATE0 STATE1 STATE2
 
-* Bias and power stage
+* Bias, supply monitor and power stage
 xbias IBIAS VSS sliph_bias
+xmonitor VDD BAT VSS hold hold_n supply_ok sliph_supply_monitor
 * The SFLIP NMOS and its LXF-side PMOS half share one drive
-xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high sliph_power
+xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high
++ hold hold_n lxf_watch lxf_free sliph_power
 
 * Detectors
 * zcn is the zcp cell with its terminals swapped
@@ -27,7 +29,7 @@ xlevel P N BAT fast above IBIAS VDD VSS sliph_level
 
 * Timing
 * The off-time timer runs while the low side is on
-xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS sliph_vot
+xvot P N BAT ton sls tflip ton_done toff_done tflip_done IBIAS VDD VSS hold sliph_vot
 
 * Controller
 * Mode register clock hold
@@ -37,8 +39,8 @@ xhold mode_trigger mode_clock VDD VSS sliph_clock_hold
 xpulse_hold pulse_trigger pulse_clock VDD VSS sliph_pulse_hold
 
 xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock lxb_high pulse_clock
-+ mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip pulse_trigger lxb_clamp
-+ STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
++ supply_ok lxf_free mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip
++ pulse_trigger lxb_clamp lxf_watch STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
 
 * Wire loads between blocks
 * Estimated at 0.2 fF/um over the block-to-block distances of a 300 um macro.
@@ -70,4 +72,9 @@ cw27 lxb_high VSS 30f
 cw28 lxb_clamp VSS 30f
 cw29 pulse_trigger VSS 20f
 cw30 pulse_clock VSS 20f
+cw31 supply_ok VSS 20f
+cw32 lxf_free VSS 20f
+cw33 lxf_watch VSS 20f
+cw34 hold VSS 60f
+cw35 hold_n VSS 40f
 .ends sliph
