@@ -22,13 +22,18 @@ rb lb_mid lb_sense 1
 vlb lb_sense bat 0
 
 * Buck path as in the macro
-xpower p n lxf lxb bat vdd 0 flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high sliph_power
-xvot p n bat ton sls tflip ton_done toff_done tflip_done ibias vdd 0 sliph_vot
+* The supply monitor starts out holding, as it does while VDD comes up, and
+* clears the controller until it releases.
+xmonitor vdd bat 0 hold hold_n supply_ok sliph_supply_monitor
+.ic v(xmonitor.x) = {vdd}
+xpower p n lxf lxb bat vdd 0 flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high
++ hold hold_n lxf_watch lxf_free sliph_power
+xvot p n bat ton sls tflip ton_done toff_done tflip_done ibias vdd 0 hold sliph_vot
 xhold mode_trigger mode_clock vdd 0 sliph_clock_hold
 xpulse_hold pulse_trigger pulse_clock vdd 0 sliph_pulse_hold
 xctrl reset_n pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock lxb_high pulse_clock
-+ mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip pulse_trigger lxb_clamp
-+ state0 state1 state2 vdd 0 sliph_ctrl_view
++ supply_ok lxf_free mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip
++ pulse_trigger lxb_clamp lxf_watch state0 state1 state2 vdd 0 sliph_ctrl_view
 
 * Wire loads as in the macro
 cw1 above 0 20f
