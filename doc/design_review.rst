@@ -160,8 +160,8 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
    * - L8
      - The LF clamp was never seen at a real N_FLIP end, the trim checked late edges only up to 4.0 V, and the flow's trigger clocks did not exist.
      - minor
-     - The ``flip_pair`` bench runs a P_FLIP and an N_FLIP and watches SCL after the N_FLIP, ended by the ZCD or by the timeout. The trim and the flow clocks are not built yet.
-     - rows ``lf_clamp_gate`` and ``lf_clamp_offset`` (ZCD end, from 3.3 V) and ``lf_clamp_gate_timeout`` and ``lf_clamp_offset_timeout`` (timeout, from 1.5 and 3.7 V), every corner; trim and flow in the open items
+     - The ``flip_pair`` bench runs a P_FLIP and an N_FLIP and watches SCL after the N_FLIP, ended by the ZCD or by the timeout. The trim checks late edges at 2.0 and 4.8 V. The flow clocks are not built yet.
+     - rows ``lf_clamp_gate`` and ``lf_clamp_offset`` (ZCD end, from 3.3 V) and ``lf_clamp_gate_timeout`` and ``lf_clamp_offset_timeout`` (timeout, from 1.5 and 3.7 V), every corner; ``trim`` bench for the 4.8 V ring; the flow in the open items
    * - L9
      - At fast the disabled ZCD drew 295 nA, the level detector 32 nA in slow mode and the buck 96.7 pJ a pulse in gate energy.
      - minor
