@@ -4,10 +4,7 @@ SLIPH reset bench: RESET_N asserted at the peak flip current or inside a buck pu
 .include harness.spice
 
 * The controller runs event-driven, so the matrix is solved by KLU
-* At fast, with the trimmed codes (PHASE 14) and P started at 1.13 VBAT, the first
-* time point failed to converge; a 1 Tohm shunt on every node lets it start and
-* carries picoamps.
-.options klu rshunt=1e12
+.options klu
 
 * Case 0 flips from 3.3 V as the flip bench does, case 1 converts from the
 * steady-state peak as the convert bench does
