@@ -102,23 +102,23 @@ Each figure comes from one run of the command above on the tree that carries thi
    * - Dead time, SHP open to SLS closed (``deadtime``)
      - 6.6 ns
      - 10.6 ns
-     - CONVERT_FSR_DEAD
+     - 4.8 ns
      - positive everywhere
    * - Flip ratio of the power stage alone (``power``)
      - 0.881
-     - POWER_SFR
-     - POWER_FSR
+     - 0.882
+     - 0.907
      - leakage from P with every switch off is 105 nA at fast_low, as at the fast corner
    * - Flip, tester's trim first (``flip``)
      - trim fails
      - trim fails
-     - FLIP_FSR
+     - 0.923 from 2.0 V, 0.908 from 3.3 V (PHASE 2)
      - open item ``crossing_trim``
    * - Conversion efficiency (``convert``)
-     - CONVERT_FL
-     - CONVERT_SFR
-     - CONVERT_FSR
-     - CONVERT_OUTCOME
+     - 84.0%, 50 pulses
+     - 85.1%, 44 pulses
+     - 91.6%, 11 pulses
+     - met (70%); the lowest node is -0.25 to -0.33 V; the short on-time at ff and at low resistors (open item ``vot_fast``) doubles the pulse count
 
 Failures met at the crossings
 -----------------------------
