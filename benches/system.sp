@@ -6,12 +6,11 @@ SLIPH system bench: four vibration periods into the battery
 * Integration
 * The controller runs event-driven, so the matrix is solved by KLU. Gear damps the
 * point-to-point ringing that trapezoidal integration leaves on the coils after every
-* switch event. A relative tolerance of 2e-3 halves the run time and moves the power
-* figure by less than the spread from one convert phase to the next. The XSPICE
-* devices would force the truncation tolerance to 1. At 3 the sensed buck pulses,
-* which hold most of the time points, run 1.7 times faster, and the battery charge
-* over the first 6 ms moved by 0.3%.
-.options klu method=gear reltol=2e-3 xtrtol=3
+* switch event. With trtol forced to 1 by the XSPICE devices, a relative tolerance
+* of 2e-3 halves the run time and moves the power figure by less than the spread from
+* one convert phase to the next. A truncation tolerance of 3 ran 1.7 times faster but
+* let the peak detector's blanking timer jump at fast, so it stays at 1.
+.options klu method=gear reltol=2e-3
 
 * Start at the end of an N_FLIP
 * P sits at 0.85 VR = 0.952 VBAT, and the source current still flows the old way for about 0.3 ms.

@@ -237,7 +237,7 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - The controller masks its trigger while the mode clock is high, so a trigger inside the hold gives a fresh edge once the hold ends. The controller bench now has that case. The ``powerup`` bench then shows a 0.09 us wrong-direction flip and a 2.42 us flip, both inside the 3 us timeout.
    * - After the sensed pulse sequence went in, the four-period run did not finish within its 30-minute bound.
      - A convert phase now takes 22 pulses at tt and about 8,000 time points, some 350 a pulse, most of them in the off-time and the tail, where the controller's events, the pulse former and the LXB sense cut the step below 1 ps. The first 9 ms (three converts) took 15 CPU minutes on a loaded machine, 85% of the points inside the converts.
-     - The system bench runs at a truncation tolerance of 3 (``xtrtol=3``): the first 6 ms took 381 s against 650 s, and the battery charge moved by 0.3%. The bench bound is raised, and the 10-minute target stays open (``system_cpu``).
+     - A truncation tolerance of 3 (``xtrtol=3``) ran the first 6 ms in 381 s against 650 s with the battery charge 0.3% apart, but at fast the peak detector's blanking timer then jumped over its threshold 61 us after a flip, pkn fired in the post-flip dip, and the window held 8 flips and 2 converts (3.99 uW). The bench stays at a tolerance of 1 with a bound of 120 minutes, and the 10-minute target stays open (``system_cpu``).
    * - The reset bench's pulse case stopped at its first time point at fast (``reset``, ``--corner fast``, ``reset_case=1``).
      - With the tester's codes (PHASE 14) and P started at 1.13 VBAT the first step did not converge; with the mid codes, or with P started at 3.43 V, it did. A 1 Tohm shunt on every node let the run start, but P then climbed to 20 V within 0.2 ms, which no source in the circuit can do, so the failure is numerical.
      - Not mended. The shunt was taken out again, and both reset rows stand in the open items with the five runs that pass.
