@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests signoff test clean crossings
+.PHONY: all netlists ctrl layout picture logic system tests signoff test clean crossings rows
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -78,6 +78,10 @@ signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 test: all tests signoff
+
+# Every row of the last sign-off run at each corner, as a Markdown table
+rows:
+	@tclsh scripts/row_table.tcl build/signoff/sliph/spec/values.csv signoff/sliph.limits.toml signoff/sliph.toml
 
 clean:
 	rm -rf build

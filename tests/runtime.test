@@ -30,4 +30,6 @@ test two-times {a log of two analyses is refused rather than one picked} -body {
     runtime::cpu_minutes [file join $cases run_twice.log]
 } -returnCodes error -match glob -result {*more than one analysis time}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
