@@ -4,6 +4,8 @@ SLIPH level latch bench: the level falls at swept times around one off-time
 .include ../spice/sliph_power.spice
 
 * Integration accuracy for the controller's transistor cells
+* With a 5 ns step ceiling a pulse register flip-flop changed state with no
+* clock edge in some runs at fast, so the step is held to 0.5 ns.
 .options klu trtol=1 chgtol=1e-16
 
 * Supplies, bias and a stiff input at 1.22 VBAT
@@ -63,15 +65,19 @@ vabove above_drive 0 pwl(0 {vlogic} {t_cross} {vlogic} {t_cross + 2n} 0)
 rabove above_drive above 1k
 
 .save v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1) v(state2) v(pulse_clock) v(lxb_high)
++ v(xctrl.xcells.n_level_open)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * Find the first off-time with the level high throughout
+* Its start is taken where the level latch closes, a gate or two ahead of the
+* SLS command (2.6 ns at slow), since that is the instant the decision depends on.
 echo "level_latch: reference run"
-tran 1n 1.0u 0 5n
-meas tran off_start when v(sls)=0.9 rise=1
+tran 1n 1.0u 0 0.5n
+meas tran on_start when v(shp)=0.9 rise=1
+meas tran off_start when v(xctrl.xcells.n_level_open)=0.9 fall=1 td=$&on_start
 meas tran off_end when v(sls)=0.9 fall=1
 echo "reference $&off_start $&off_end" > level_latch_reference.txt
 
@@ -88,7 +94,7 @@ foreach offset -30 -2 0 2 15
   alterparam t_cross = $&crossing
   reset
   echo "level_latch: level falls $offset ns from the off-time start"
-  tran 1n 1.3u 0 5n
+  tran 1n 1.3u 0 0.5n
   wrdata level_latch_start_$offset v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1)
 end
 
@@ -98,7 +104,7 @@ foreach offset -1 0 1
   alterparam t_cross = $&crossing
   reset
   echo "level_latch: level falls $offset ns from the off-time end"
-  tran 1n 1.3u 0 5n
+  tran 1n 1.3u 0 0.5n
   wrdata level_latch_end_$offset v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1)
 end
 rusage time

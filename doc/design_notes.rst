@@ -272,8 +272,11 @@ The failures below were met on the ``convert`` bench (``signoff sim signoff/slip
      - The bench changed the level in the same instant as the off-time command, and in the mapped netlist the latch closes about 0.3 ns after that command.
      - The bench makes the level unknown 1 ns after the off-time starts. The latch still closes within the pulse former's hold, before any register samples it.
    * - In 2 of the 8 runs of the ``level_latch`` bench at tt, the mode left P_FLIP 90 ns after entering it, with no ZCD edge and no timeout.
-     - Not found. It came at the falling edge of the mode clock, in the controller's transistor cells, and a rerun of one of those cases alone stayed in P_FLIP, so the step control is suspected, as in the failures of the whole-circuit section above.
-     - The bench judges the decision and that the phase ends once in P_FLIP, not what follows, since it has no flip inductor. The case stands in the open items.
+     - The step control, as in the failures of the whole-circuit section above. The bench ran the controller's transistor cells with a 5 ns step ceiling, and a rerun of one of those cases alone stayed in P_FLIP.
+     - The bench's step ceiling is now 0.5 ns (see the next row). In all 24 runs at tt, slow and fast the mode then stays in P_FLIP from its entry to the end of the run.
+   * - The ``level_latch`` bench gave 1 unclean run of 8 at slow and 2 at fast after the mode-change repairs were merged (``signoff sim signoff/sliph.toml level_latch --corner fast``). At fast, an off-time ended 3 ns early and the next pulse started 0.8 ns later with no tail, once with the level falling 30 ns before the off-time and once at its end.
+     - Two causes. At fast, a flip-flop of the pulse register changed state with no pulse clock edge (a debug copy of the case with the level falling at the off-time end saved the pulse clock, which had no edge there). The same case ran correctly with a step ceiling of 1 or 0.5 ns, so the 5 ns ceiling let an accepted step find the other state of the cell's latch. At slow, the run was judged against the SLS command, but the level latch closes 2.6 ns before that command rises (debug copy saving the controller's ``level_open`` net). A level that fell 2 ns before the SLS command therefore fell after the latch had closed, and the pulse that followed was correct.
+     - The step ceiling is 0.5 ns, and the bench takes the off-time start where the latch closes (``level_open`` falling after the first on-time starts). All 8 runs are clean at tt, slow and fast (``signoff sim signoff/sliph.toml level_latch --corner CORNER``), about 13 minutes a corner. The supply monitor, first suspected, releases at 0.6 ns in every run and is not involved.
    * - The conversion efficiency at fast fell from 90.2% to 84.3%.
      - With every pulse starting near zero current, the fast-corner on-time, which runs 20 to 27% short (open item ``vot_fast``), gives peaks of 2.9 mA and 36 pulses a phase, each paying the gate energy of about 97 pJ (open item ``power_stage_fast``).
      - Not mended here. The row (at least 70%) is met, and both causes stand in the open items.

@@ -10,7 +10,7 @@ proc edges {times values supply direction} {
     return [list [llength $low] [llength $high]]
 }
 
-# Judge one run against the start of the first off-time
+# Judge one run against the closing of the level latch as the first off-time starts
 proc judge {path start} {
     set table [waveform::read_table $path]
     set times [waveform::times $table]
@@ -58,7 +58,7 @@ proc judge {path start} {
         set allowed {0 1}
     }
     set clean [expr {$runts == 0 && $final_flip && $after in $allowed}]
-    puts [format "level_latch: %-28s level fell %7.2f ns from the off-time start, %d pulse(s) after it, %d runt edge(s), %s" \
+    puts [format "level_latch: %-28s level fell %7.2f ns from the latch closing, %d pulse(s) after it, %d runt edge(s), %s" \
         [file tail $path] $offset $after $runts [expr {$clean ? "clean" : "NOT CLEAN"}]]
     return $clean
 }
@@ -75,7 +75,7 @@ proc main {folder} {
         error "garbled reference: $words"
     }
     set start [lindex $words 1]
-    puts "level_latch: the first off-time starts at $start s"
+    puts "level_latch: the latch closes for the first off-time at $start s"
 
     set runs [lsort [glob -nocomplain -directory $folder level_latch_start_* level_latch_end_*]]
     if {[llength $runs] != 8} {
