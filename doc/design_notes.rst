@@ -267,7 +267,10 @@ The failures below were met on the ``convert`` bench (``signoff sim signoff/slip
      - The LXB catch clamp (``sliph_lxb_clamp``), a native NMOS (5 x W 100, L 0.9) with its gate grounded, in series with a 1.8 V enable switch that is on from the start of the off-time to the end of the tail. A DC sweep gives 6 mA at -0.39, -0.40 and -0.38 V at tt, slow and fast, and 20 to 46 pA of leakage when disabled with LXB at 3.6 to 4.5 V. The ``convert`` bench gives a lowest node of -0.31, -0.35 and -0.25 V.
    * - A trial of the pulse former drew 40 nA from VDD at fast while idle.
      - The output PMOS was copied from the clock hold at L 0.15, and it is off while the clock is low.
-     - L 0.25 at W 2.5. The clock hold itself has the same device and stands in the open items.
+     - L 0.25 at W 2.5.
+   * - The mode clock hold's output PMOS (W 1.5, L 0.15) leaked the same way, 43 nA from VDD at fast while idle (``clock_hold`` bench).
+     - It is the same device as in the pulse former and is off while the clock is low.
+     - L 0.25 at W 2.5. The ``clock_hold`` bench gives 3.9 nA idle at fast, and a hold of 93.4, 181.4 and 59.5 ns with a rise delay of 1.90, 2.92 and 1.44 ns at tt, slow and fast (93.3, 181.3 and 59.4 ns and 1.85, 2.83 and 1.41 ns before).
    * - The mapped controller failed its bench with unknown states after the level was made unknown at the start of an off-time (``make logic``), while the RTL passed.
      - The bench changed the level in the same instant as the off-time command, and in the mapped netlist the latch closes about 0.3 ns after that command.
      - The bench makes the level unknown 1 ns after the off-time starts. The latch still closes within the pulse former's hold, before any register samples it.

@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1020 -120 0 0 {name=lMB1Ns lab=VSS}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=lMB1Nb lab=VSS}
 T {First buffer stage, light load on TRIP} 1040 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MB2P
-W=1.5 L=0.15 nf=1 mult=1
+W=2.5 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1220 -270 0 0 {name=lMB2Pd lab=OUT}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=lMB2Pg lab=MIDDLE}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=lMB2Ps lab=VDD}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=lMB2Pb lab=VDD}
-T {Drives the three mode register clocks and wire} 1240 -310 0 0 0.2 0.2 {}
+T {Drives the three mode register clocks and wire; L 0.25 because it is off while idle and L 0.15 leaks 40 nA at fast} 1240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MB2N
 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
