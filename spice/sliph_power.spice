@@ -15,9 +15,9 @@ xflip_pn FPN GPN CSF VDD VSS sliph_pdrv
 * buck high side, 20 ohm pairs from either terminal
 * The controller closes the high side only after the mode clock hold or the sensed
 * tail end, so these drivers have no turn-on delay.
-xhigh_p P LXB GHP CSHP sliph_pswitch
+xhigh_p P LXB GHP CSHP VSS sliph_pswitch
 xhigh_p_drive SHP GHP CSHP VDD VSS sliph_pdrv_fast
-xhigh_n N LXB GHN CSHN sliph_pswitch
+xhigh_n N LXB GHN CSHN VSS sliph_pswitch
 xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv_fast
 
 * buck low side, 9 ohm
@@ -32,12 +32,12 @@ xcatch LXB LXB_CLAMP VSS sliph_lxb_clamp
 xsense LXB LXB_HIGH VDD VSS sliph_lxb_sense
 
 * damping switch
-xdamp LXB BAT GDMP CSDMP sliph_pswitch
+xdamp LXB BAT GDMP CSDMP VSS sliph_pswitch
 xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_fast
 
 * flip inductor clamp, same 20 ohm pair
 * Its driver senses the three SFLIP gates and closes only once all are off.
-xclamp P LXF GCL CSCL sliph_pswitch
+xclamp P LXF GCL CSCL VSS sliph_pswitch
 xclamp_drive CLAMP GCL CSCL VDD VSS GN GPL GPN CSF sliph_clamp_driver
 
 * LXF release sense for the N-side half
