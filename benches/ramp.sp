@@ -41,14 +41,18 @@ cst1 state1 0 5f
 cst2 state2 0 5f
 
 * Start every BAT-domain latch in its unsafe state
-* SFLIP NMOS and SLS gates at BAT, and the on-time generator's input switches on.
+* SFLIP NMOS and SLS gates at BAT, the on-time generator's input switches on,
+* and the gate of every PMOS pair (SHP, SHN, SDMP, SCL, both SFLIP halves) at
+* ground, since their drivers latch from the pair's common source.
 * LXB and LXF are held at the far ends of their coils in the operating point,
-* because a point solved with SLS or SFLIP held on otherwise starts LB or LF with
+* because a point solved with a switch held on otherwise starts LB or LF with
 * its DC short-circuit current instead of none.
 .ic v(p) = 2.0 v(n) = 0 v(lxf) = 2.0 v(lxb) = {vdd}
 .ic v(xdut.xpower.gn) = {vdd} v(xdut.xpower.xflip_n.outb) = 0
 .ic v(xdut.xpower.gls) = {vdd} v(xdut.xpower.xlow_drive.outb) = 0
 .ic v(xdut.xvot.shift) = {vdd} v(xdut.xvot.shiftb) = 0
+.ic v(xdut.xpower.ghp) = 0 v(xdut.xpower.ghn) = 0 v(xdut.xpower.gdmp) = 0 v(xdut.xpower.gcl) = 0
+.ic v(xdut.xpower.gpl) = 0 v(xdut.xpower.gpn) = 0
 
 .tran 0.1u 40u 0 0.5u
 .save v(vdd) v(bat_cell) i(vbat) i(vlb) i(vlf) v(p) v(n) v(lxf) v(lxb) v(reset_n) v(state0) v(state1) v(state2)

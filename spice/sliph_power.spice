@@ -9,16 +9,16 @@ xground P N VSS sliph_gnd_pair
 * flip switch, 1.5 ohm NMOS in parallel with a 6.8 ohm PMOS pair
 xflip LXF N GN GPL GPN CSF VSS sliph_sflip
 xflip_n FN GN VDD BAT VSS HOLD HOLD_N sliph_lshift
-xflip_pl FPL GPL CSF VDD VSS sliph_pdrv
-xflip_pn FPN GPN CSF VDD VSS sliph_pdrv
+xflip_pl FPL GPL CSF VDD VSS HOLD sliph_pdrv
+xflip_pn FPN GPN CSF VDD VSS HOLD sliph_pdrv
 
 * buck high side, 20 ohm pairs from either terminal
 * The controller closes the high side only after the mode clock hold or the sensed
 * tail end, so these drivers have no turn-on delay.
 xhigh_p P LXB GHP CSHP VSS sliph_pswitch
-xhigh_p_drive SHP GHP CSHP VDD VSS sliph_pdrv_fast
+xhigh_p_drive SHP GHP CSHP VDD VSS HOLD sliph_pdrv_fast
 xhigh_n N LXB GHN CSHN VSS sliph_pswitch
-xhigh_n_drive SHN GHN CSHN VDD VSS sliph_pdrv_fast
+xhigh_n_drive SHN GHN CSHN VDD VSS HOLD sliph_pdrv_fast
 
 * buck low side, 9 ohm
 xlow LXB GLS VSS sliph_sls
@@ -33,12 +33,12 @@ xsense LXB LXB_HIGH VDD VSS sliph_lxb_sense
 
 * damping switch
 xdamp LXB BAT GDMP CSDMP VSS sliph_pswitch
-xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_fast
+xdamp_drive SDMP GDMP CSDMP VDD VSS HOLD sliph_pdrv_fast
 
 * flip inductor clamp, same 20 ohm pair
 * Its driver senses the three SFLIP gates and closes only once all are off.
 xclamp P LXF GCL CSCL VSS sliph_pswitch
-xclamp_drive CLAMP GCL CSCL VDD VSS GN GPL GPN CSF sliph_clamp_driver
+xclamp_drive CLAMP GCL CSCL VDD VSS GN GPL GPN CSF HOLD sliph_clamp_driver
 
 * LXF release sense for the N-side half
 xrelease LXF CSF WATCH FREE VDD VSS sliph_lxf_sense

@@ -19,6 +19,7 @@ C {devices/iopin.sym} 100 -400 0 0 {name=p6 lab=GN}
 C {devices/iopin.sym} 100 -360 0 0 {name=p7 lab=GPL}
 C {devices/iopin.sym} 100 -320 0 0 {name=p8 lab=GPN}
 C {devices/iopin.sym} 100 -280 0 0 {name=p9 lab=CSF}
+C {devices/iopin.sym} 100 -240 0 0 {name=p10 lab=HOLD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M1
 W=2 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,3 +292,36 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=lMI5g lab=HALF_ON}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=lMI5u lab=VSS}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=lMI5b lab=VSS}
 T {Holds the delay node low while a half is on; 5 V gate because HALF_ON follows CSF} 1040 1190 0 0 0.2 0.2 {}
+T {Supply hold: with VDD low the inputs cannot set the latch, so the monitor forces the pair off} 300 1380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1500 0 0 {name=MH1
+W=4 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=lMH1d lab=X}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=lMH1g lab=HOLD}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=lMH1s lab=VSS}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=lMH1b lab=VSS}
+T {Pulls X below CS against M3, so M4 ties the pair gate to CS} 340 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MH2
+W=8 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1470 0 0 {name=lMH2d lab=ON}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=lMH2g lab=HOLD}
+C {devices/lab_pin.sym} 1020 1530 0 0 {name=lMH2s lab=VSS}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=lMH2b lab=VSS}
+T {Holds ON below 0.1 V against its 1.8 V driver at VDD up to 1.6 V, ss and ff} 1040 1490 0 0 0.2 0.2 {}

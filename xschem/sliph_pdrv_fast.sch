@@ -9,6 +9,7 @@ C {devices/iopin.sym} 60 -560 0 0 {name=p2 lab=G}
 C {devices/iopin.sym} 60 -520 0 0 {name=p3 lab=CS}
 C {devices/iopin.sym} 60 -480 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 60 -440 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} 60 -400 0 0 {name=p6 lab=HOLD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M1
 W=2 L=0.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,3 +139,36 @@ C {devices/lab_pin.sym} 1020 330 0 0 {name=lM8s lab=VSS}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=lM8b lab=VSS}
 T {Opens the pull-down in about 1 ns} 1040 290 0 0 0.2 0.2 {}
 T {No turn-on delay: the controller closes these switches only after the sensed tail end or after the mode clock hold} 300 -700 0 0 0.3 0.3 {}
+T {Supply hold: with VDD low the inputs cannot set the latch, so the monitor forces the pair off} 300 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 600 0 0 {name=MH1
+W=4 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 570 0 0 {name=lMH1d lab=X}
+C {devices/lab_pin.sym} 280 600 0 0 {name=lMH1g lab=HOLD}
+C {devices/lab_pin.sym} 320 630 0 0 {name=lMH1s lab=VSS}
+C {devices/lab_pin.sym} 320 600 0 0 {name=lMH1b lab=VSS}
+T {Pulls X below CS against M3, so M4 ties the pair gate to CS} 340 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MH2
+W=8 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=lMH2d lab=ON}
+C {devices/lab_pin.sym} 980 600 0 0 {name=lMH2g lab=HOLD}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=lMH2s lab=VSS}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=lMH2b lab=VSS}
+T {Holds ON below 0.1 V against its 1.8 V driver at VDD up to 1.6 V, ss and ff} 1040 590 0 0 0.2 0.2 {}
