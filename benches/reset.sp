@@ -15,7 +15,7 @@ SLIPH reset bench: RESET_N asserted at the peak flip current or inside a buck pu
 .param trim_p = 8
 .param trim_n = 8
 .param vstart = {reset_case > 0.5 ? 1.13 * vdd : 2.5}
-.param reset_delay = {reset_case > 0.5 ? 0.08u : 1.18u}
+.param reset_delay = {reset_case > 0.5 ? 0.05u : 1.18u}
 .param tstop = {reset_case > 0.5 ? 1.2m : 1.3m}
 .param tmax = {reset_case > 0.5 ? 0.2u : 1u}
 .ic v(p) = {vstart} v(n) = 0 v(lxf) = {vstart}
@@ -28,10 +28,13 @@ SLIPH reset bench: RESET_N asserted at the peak flip current or inside a buck pu
 .nodeset v(xdut.xzcdp.m) = {0.117 * vstart} v(xdut.xzcdn.m) = {0.217 * vstart}
 
 * Assert reset from the mode outputs
-* The flip's current peaks about 1.18 us after P_FLIP begins, and the first
-* on-time lasts about 0.2 us from the start of P_CONVERT. An RC delay from the
-* mode output sets a latch, which pulls RESET_N down for about 25 us.
-btrigger trigger_source 0 v = {reset_case} > 0.5 ? v(state0) : v(state1)
+* The flip's current peaks about 1.18 us after P_FLIP begins. The first on-time
+* starts only after the mode clock hold, 56 ns into P_CONVERT at fast and 95 ns
+* at tt, and lasts 0.16 to 0.2 us, so case 1 counts from the controller's SHP
+* command instead of the mode output. An RC delay sets a latch, which pulls
+* RESET_N down for about 25 us.
+bmode mode_source 0 v = {reset_case} > 0.5 ? v(state0) : v(state1)
+btrigger trigger_source 0 v = {reset_case} > 0.5 ? v(xdut.shp) : v(state1)
 rdelay trigger_source trigger 1k
 cdelay trigger 0 {reset_delay / (1k * ln(2))}
 .model trigger_switch sw vt = {vlogic / 2} vh = 0.01 ron = 1 roff = 1e12
@@ -46,7 +49,7 @@ bhold hold 0 v = u(v(latch) - 0.5) * u(0.5 - v(late))
 shold reset_n 0 hold 0 hold_switch
 
 .tran 1u {tstop} 0 {tmax}
-.save v(p) v(n) v(lxf) v(lxb) v(reset_n) v(trigger_source) v(state0) v(state1) v(state2) i(vlf) i(vlb)
+.save v(p) v(n) v(lxf) v(lxb) v(reset_n) v(mode_source) v(state0) v(state1) v(state2) i(vlf) i(vlb)
 + v(xdut.xpower.csf) v(xdut.xpower.cshp) v(xdut.xpower.cshn) v(xdut.xpower.csdmp) v(xdut.xpower.cscl)
 + v(xdut.xpower.gcl) v(xdut.xpower.gdmp) v(xdut.xpower.gn) v(xdut.xpower.gls) v(xdut.xpower.ghp)
 
@@ -83,7 +86,7 @@ meas tran low_gate_v max v(xdut.xpower.gls) from=$&settled to=$&reset_off
 print state_held flip_held side_held scl_gate_v scl_vsg_v sdmp_vsg_v high_vsg_v flip_gate_v low_gate_v
 
 * Node range from the start of the flip or convert to the end of the run
-meas tran mode_start when v(trigger_source)=0.9 rise=1
+meas tran mode_start when v(mode_source)=0.9 rise=1
 let run_end = time[length(time) - 1]
 let nodes_high = -10
 let nodes_low = 10
