@@ -239,8 +239,8 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - A convert phase now takes 22 pulses at tt and about 8,000 time points, some 350 a pulse, most of them in the off-time and the tail, where the controller's events, the pulse former and the LXB sense cut the step below 1 ps. The first 9 ms (three converts) took 15 CPU minutes on a loaded machine, 85% of the points inside the converts.
      - A truncation tolerance of 3 (``xtrtol=3``) ran the first 6 ms in 381 s against 650 s with the battery charge 0.3% apart, but at fast the peak detector's blanking timer then jumped over its threshold 61 us after a flip, pkn fired in the post-flip dip, and the window held 8 flips and 2 converts (3.99 uW). The bench stays at a tolerance of 1 with a bound of 120 minutes, and the 10-minute target stays open (``system_cpu``).
    * - The reset bench's pulse case stopped at its first time point at fast (``reset``, ``--corner fast``, ``reset_case=1``).
-     - With the tester's codes (PHASE 14) and P started at 1.13 VBAT the first step did not converge; with the mid codes, or with P started at 3.43 V, it did. A 1 Tohm shunt on every node let the run start, but P then climbed to 20 V within 0.2 ms, which no source in the circuit can do, so the failure is numerical.
-     - Not mended. The shunt was taken out again, and both reset rows stand in the open items with the five runs that pass.
+     - The operating point put the M node of the N-side ZCD at -6.3e14 V. M connects only through three res_xhigh_po legs (45, 24.2 and 7.9 mm), and the kit's model scales their body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2), which turns negative beyond a few hundred kV, so Newton found a second, false solution. A 1 Tohm shunt on every node, tried first, moved that solution without removing it, and P then climbed to 20 V.
+     - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. The other benches that start the ZCDs from an initial condition on P have no such guard and stand in the open items (``false_op``), though none was seen to fail.
 
 
 Buck pulse sequence
@@ -314,6 +314,15 @@ A timed-out N_FLIP ends as a P_FLIP does. The NMOS and the LXF-side half open, a
    * - The first supply-ramp run showed 80 mA in LB.
      - The operating point was solved with SLS held on by ``.ic``, so LB started with its DC short-circuit current.
      - The operating point also holds LXB at BAT, so LB starts with none.
+   * - Once the fast pulse case of the ``reset`` bench ran, CSHP reached 5.30 V, and the same effect gave 4.83 V at tt.
+     - Reset ends the first pulse while P is at its peak (4.58 V at fast). The diode left CSHP floating at 4.19 V, and at the tail end LXB rose from 0 to 3.62 V in about 4 ns as SDMP closed. That edge coupled 1.1 V into the common source through the LXB-side junction and overlap capacitance.
+     - About 1 pF of MIM from every pswitch common source to VSS. CSHP now peaks at 4.57 V at fast and 4.28 V at tt. This also removed a ring of 4 mA in LB between SDMP opening and SHP closing, since CSDMP no longer falls by 0.5 V when SDMP's gate charge is shared with it. A 2 pF trial changed CSHP by 1 mV and was not kept. The ``convert`` bench then gives 89.9% with 23 pulses at tt and 84.7% with 34 pulses at fast.
+   * - The reset bench's pulse case asserted reset at tt 82 ns into P_CONVERT, before the first on-time began at 95 ns.
+     - The first on-time waits for the mode clock hold, which lasts 56 ns at fast and 95 ns at tt, and the bench counted a fixed delay from the mode output.
+     - Reset now comes 50 ns after the SHP command, so about 1 mA flows in LB when it is asserted at every corner.
+   * - LB carried 1.06 mA in the supply-ramp run at tt (``ramp``, ``--corner tt``).
+     - As VDD passed 0.75 to 1.06 V, the cleared controller asked for SDMP and SCL closed, as its reset state requires. Their drivers were not held by the supply monitor, and a 1.8 V pull-down could not yet flip a latch powered from the common source, so the two fought for about 3 us and drew 2.2 mA from BAT, 1 mA of it through LB. SDMP then closed at 1.06 V, below the monitor's release at 1.27 V.
+     - Every pswitch driver has a HOLD input from the monitor, which ties the pair's gate to its common source and keeps the pull-down off (W 4 and W 8, L 0.5). The ramp bench now also starts every PMOS pair on. LB stays at 0.197, 0.061 and 0.225 mA at tt, slow and fast, and SDMP and SCL close only after the release. LF reaches 0.896 mA at slow against the 1 mA row, because the SFLIP halves started on take 20 to 30 ns to open.
 
 Attempts on the power row
 -------------------------
