@@ -25,7 +25,7 @@ rdmp dmp_drive dmp 1k
 rhp hp_drive hp 1k
 rls ls_drive ls 1k
 rcatch catch_drive catch 1k
-xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 catch lxb_high 0 bat 0 free sliph_power
+xpower p 0 lxf lxb bat vdd 0 0 0 0 hp 0 ls dmp 0 catch lxb_high 0 bat 0 free 0 sliph_power
 
 .options klu
 .tran 0.1n 1.7u 0 0.1n

@@ -27,13 +27,13 @@ vlb lb_sense bat 0
 xmonitor vdd bat 0 hold hold_n supply_ok sliph_supply_monitor
 .ic v(xmonitor.x) = {vdd}
 xpower p n lxf lxb bat vdd 0 flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high
-+ hold hold_n lxf_watch lxf_free sliph_power
++ hold hold_n lxf_watch lxf_free lxf_clamp sliph_power
 xvot p n bat ton sls tflip ton_done toff_done tflip_done ibias vdd 0 hold sliph_vot
 xhold mode_trigger mode_clock vdd 0 sliph_clock_hold
 xpulse_hold pulse_trigger pulse_clock vdd 0 sliph_pulse_hold
 xctrl reset_n pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock lxb_high pulse_clock
 + supply_ok lxf_free mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip
-+ pulse_trigger lxb_clamp lxf_watch state0 state1 state2 vdd 0 sliph_ctrl_view
++ pulse_trigger lxb_clamp lxf_watch lxf_clamp state0 state1 state2 vdd 0 sliph_ctrl_view
 
 * Wire loads as in the macro
 cw1 above 0 20f
@@ -46,6 +46,7 @@ cw7 pulse_trigger 0 20f
 cw8 pulse_clock 0 20f
 cw9 mode_trigger 0 20f
 cw10 mode_clock 0 20f
+cw11 lxf_clamp 0 30f
 
 * Tester drives
 * Reset is released at 20 ns and pkp starts P_CONVERT at 60 ns. The level

@@ -23,7 +23,7 @@ rlba lba_m bat 1
 vfa fa 0 pwl(0 0 0.3u 0 0.301u {hi} 2.566u {hi} 2.567u 0)
 vpna fpna 0 pwl(0 0 0.3u 0 0.301u {hi})
 vdmpa dmpa 0 {hi}
-xa pa na lxfa lxba bat vdd 0 fa_in fpla_in fpna_in 0 0 0 dmpa_in 0 0 lxbha 0 bat 0 freea sliph_power
+xa pa na lxfa lxba bat vdd 0 fa_in fpla_in fpna_in 0 0 0 dmpa_in 0 0 lxbha 0 bat 0 freea 0 sliph_power
 xfa fa_in fa drive
 xfpla fpla_in fa drive
 xfpna fpna_in fpna drive
@@ -36,7 +36,7 @@ lfb pb lfb_m 47u
 rlfb lfb_m lxfb 1
 lbb lxbb lbb_m 47u
 rlbb lbb_m bat 1
-xb pb nb lxfb lxbb bat vdd 0 0 0 0 0 0 0 0 0 0 lxbhb 0 bat 0 freeb sliph_power
+xb pb nb lxfb lxbb bat vdd 0 0 0 0 0 0 0 0 0 0 lxbhb 0 bat 0 freeb 0 sliph_power
 
 * (c) one buck pulse from 3.7 V
 ipc pc nc sin(0 20u 224 0 0 0)
@@ -50,7 +50,7 @@ vbatc bat batc 0
 vdmp dmp 0 pwl(0 {hi} 1u {hi} 1.001u 0 1.486u 0 1.487u {hi})
 vhp hp 0 pwl(0 0 1.02u 0 1.021u {hi} 1.42u {hi} 1.421u 0)
 vls ls 0 pwl(0 0 1.425u 0 1.426u {hi} 1.465u {hi} 1.466u 0)
-xc pc nc lxfc lxbc bat vdd 0 0 0 0 hpc_in 0 lsc_in dmpc_in 0 0 lxbhc 0 bat 0 freec sliph_power
+xc pc nc lxfc lxbc bat vdd 0 0 0 0 hpc_in 0 lsc_in dmpc_in 0 0 lxbhc 0 bat 0 freec 0 sliph_power
 xhpc hpc_in hp drive
 xlsc lsc_in ls drive
 xdmpc dmpc_in dmp drive
@@ -62,7 +62,7 @@ vbatd bat batd 0
 vlogd vddd 0 {vlogic}
 lfd pd lfd_m 47u
 rlfd lfd_m lxfd 1
-xd pd nd lxfd lxbd batd vddd 0 0 0 0 hpd_in 0 lsd_in dmpd_in 0 0 lxbhd 0 batd 0 freed sliph_power
+xd pd nd lxfd lxbd batd vddd 0 0 0 0 hpd_in 0 lsd_in dmpd_in 0 0 lxbhd 0 batd 0 freed 0 sliph_power
 xhpd hpd_in hp drive
 xlsd lsd_in ls drive
 xdmpd dmpd_in dmp drive

@@ -33,6 +33,7 @@ module sliph_ctrl (
     output logic       pulse_trigger,
     output logic       lxb_clamp,
     output logic       lxf_watch,
+    output logic       lxf_clamp,
     output logic [2:0] state
 );
 
@@ -166,6 +167,15 @@ module sliph_ctrl (
     assign ton   = pulse_on;
     assign tflip = flip;
     assign lxf_watch = keep;
+
+    // LXF catch clamp
+    // LXF is pulled below ground by the LF current left at an N_FLIP crossing end
+    // until SCL closes, by the reversed current after a P_FLIP timeout, and by the
+    // ring after a normal P_FLIP tail. The clamp is enabled from every ending edge
+    // through the mode clock hold, and through the N-side charge and convert modes.
+    // LXF rests at the grounded P there, so the clamp then carries no current. The
+    // peak term keeps a charge mode's own trigger from glitching it.
+    assign lxf_clamp = flip_end | (charge & mode_clock & ~peak) | (side & ~mode[1]);
     assign state = mode;
 
 endmodule

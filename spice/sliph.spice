@@ -8,7 +8,7 @@ xbias IBIAS VSS sliph_bias
 xmonitor VDD BAT VSS hold hold_n supply_ok sliph_supply_monitor
 * The SFLIP NMOS and its LXF-side PMOS half share one drive
 xpower P N LXF LXB BAT VDD VSS flip_on flip_on fpn shp shn sls sdmp clamp lxb_clamp lxb_high
-+ hold hold_n lxf_watch lxf_free sliph_power
++ hold hold_n lxf_watch lxf_free lxf_clamp sliph_power
 
 * Detectors
 * zcn is the zcp cell with its terminals swapped
@@ -40,7 +40,7 @@ xpulse_hold pulse_trigger pulse_clock VDD VSS sliph_pulse_hold
 
 xctrl RESET_N pkp pkn zcp zcn above ton_done toff_done tflip_done mode_clock lxb_high pulse_clock
 + supply_ok lxf_free mode_trigger flip_on fpn shp shn sls sdmp clamp armp armn enzp enzn fast ton tflip
-+ pulse_trigger lxb_clamp lxf_watch STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
++ pulse_trigger lxb_clamp lxf_watch lxf_clamp STATE0 STATE1 STATE2 VDD VSS sliph_ctrl_view
 
 * Wire loads between blocks
 * Estimated at 0.2 fF/um over the block-to-block distances of a 300 um macro.
@@ -77,4 +77,5 @@ cw32 lxf_free VSS 20f
 cw33 lxf_watch VSS 20f
 cw34 hold VSS 60f
 cw35 hold_n VSS 40f
+cw36 lxf_clamp VSS 30f
 .ends sliph

@@ -1,7 +1,7 @@
 * SLIPH power stage
 
 .subckt sliph_power P N LXF LXB BAT VDD VSS FN FPL FPN SHP SHN SLS SDMP CLAMP LXB_CLAMP LXB_HIGH
-+ HOLD HOLD_N WATCH FREE
++ HOLD HOLD_N WATCH FREE LXF_CLAMP
 
 * ground pair, 5 ohm per side
 xground P N VSS sliph_gnd_pair
@@ -39,6 +39,17 @@ xdamp_drive SDMP GDMP CSDMP VDD VSS sliph_pdrv_fast
 * Its driver senses the three SFLIP gates and closes only once all are off.
 xclamp P LXF GCL CSCL sliph_pswitch
 xclamp_drive CLAMP GCL CSCL VDD VSS GN GPL GPN CSF sliph_clamp_driver
+
+* LXF catch clamp, four LXB clamp cells
+* The LF current left at an N_FLIP end, the reversed current after a P_FLIP
+* timeout and the ring after a P_FLIP tail pull LXF below ground, where the SFLIP
+* drain junction alone reaches -0.7 to -0.9 V. Four cells carry 40 mA at about
+* -0.5 V at slow. The controller keeps them off during every flip and, after the
+* mode clock hold, in P_CHARGE and P_CONVERT, where LXF follows P.
+xcatch_f1 LXF LXF_CLAMP VSS sliph_lxb_clamp
+xcatch_f2 LXF LXF_CLAMP VSS sliph_lxb_clamp
+xcatch_f3 LXF LXF_CLAMP VSS sliph_lxb_clamp
+xcatch_f4 LXF LXF_CLAMP VSS sliph_lxb_clamp
 
 * LXF release sense for the N-side half
 xrelease LXF CSF WATCH FREE VDD VSS sliph_lxf_sense

@@ -19,7 +19,7 @@ module sliph_ctrl_tb;
     logic lxb_high = 1;
     wire  mode_trigger, mode_clock, pulse_trigger, pulse_clock;
     wire  flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip, lxb_clamp;
-    wire  lxf_watch, lxf_free;
+    wire  lxf_watch, lxf_free, lxf_clamp;
     wire  [2:0] state;
 
     sliph_ctrl dut (.*);
@@ -122,12 +122,25 @@ module sliph_ctrl_tb;
         check(!lxb_clamp, "LXB clamp off while the high side is on");
     end
 
+    // LXF clamp enable
+    // It may overlap a flip by no more than the gates that switch both.
+    always @(posedge flip_on) begin
+        #1;
+        check(!lxf_clamp, "LXF clamp off during a flip");
+    end
+    always @(posedge lxf_clamp) begin
+        #0.01;
+        if (supply_ok === 1'b1)
+            check(state[1] || state[2] || (mode_clock && !pkp),
+                  "LXF clamp rises only at a flip end, in N charge and convert, or in the clock hold after a mode change");
+    end
+
     // Outputs that must be known
     function automatic integer unknown_outputs();
         logic [18:0] outputs;
         outputs = {flip_on, fpn, shp, shn, sls, sdmp, clamp, armp, armn, enzp, enzn, fast, ton, tflip,
                    pulse_trigger, lxb_clamp, state};
-        return $countbits(outputs, 1'bx, 1'bz) + $countbits(lxf_watch, 1'bx, 1'bz);
+        return $countbits(outputs, 1'bx, 1'bz) + $countbits({lxf_watch, lxf_clamp}, 1'bx, 1'bz);
     endfunction
 
     // Wait for a mode with a bound
@@ -149,6 +162,7 @@ module sliph_ctrl_tb;
         check(clamp === !side, "LF clamp on only in P charge");
         check(sdmp, "SDMP clamps LXB while idle");
         #(1000 + $urandom(seed) % 2000);
+        check(lxf_clamp === side, "LXF clamp on only in N charge");
         above = $urandom(seed) % 3 != 0;
         // A comparator already past its trip point when the flip starts
         if (early_high) begin
@@ -184,6 +198,7 @@ module sliph_ctrl_tb;
         expected_pulses = where == 0 ? limit : limit + 1;
         tail_ns = 5 + $urandom(seed) % 30;
         check(fast, "level detector fast in convert");
+        check(lxf_clamp === side, "LXF clamp on only in N convert");
         while (state === (side ? N_CONVERT : P_CONVERT) && count < 40) begin
             @(posedge ton or state);
             if (ton) begin
@@ -232,12 +247,16 @@ module sliph_ctrl_tb;
         check(!flip_on, "flip switches open on the ending edge");
         check(fpn === (!side || timeout), "N-side half stays on after P_FLIP and a timeout");
         check(clamp === (side && !timeout), "LF clamp closes as N_FLIP ends on its crossing");
+        check(lxf_clamp, "LXF clamp on at the flip end");
         #5;
         check(state === (side ? P_CHARGE : N_CHARGE), "flip ends in the other charge");
+        check(lxf_clamp, "LXF clamp on after the flip end");
         if (side && timeout) tail_end();
         #30;
         zcp = 1'b0;
         zcn = 1'b0;
+        #100;
+        check(lxf_clamp === !side, "LXF clamp off after the clock hold in P charge");
     endtask
 
     // The diode tail of a timed-out N_FLIP ends
