@@ -324,6 +324,28 @@ A timed-out N_FLIP ends as a P_FLIP does. The NMOS and the LXF-side half open, a
      - As VDD passed 0.75 to 1.06 V, the cleared controller asked for SDMP and SCL closed, as its reset state requires. Their drivers were not held by the supply monitor, and a 1.8 V pull-down could not yet flip a latch powered from the common source, so the two fought for about 3 us and drew 2.2 mA from BAT, 1 mA of it through LB. SDMP then closed at 1.06 V, below the monitor's release at 1.27 V.
      - Every pswitch driver has a HOLD input from the monitor, which ties the pair's gate to its common source and keeps the pull-down off (W 4 and W 8, L 0.5). The ramp bench now also starts every PMOS pair on. LB stays at 0.197, 0.061 and 0.225 mA at tt, slow and fast, and SDMP and SCL close only after the release. LF reaches 0.896 mA at slow against the 1 mA row, because the SFLIP halves started on take 20 to 30 ns to open.
 
+LXF catch clamp
+---------------
+
+Four instances of the LXB catch clamp cell (``sliph_lxb_clamp``) sit from LXF to ground. The controller's ``lxf_clamp`` output enables them from every flip end, through the mode clock hold (which covers SCL's turn-on), and through N_CHARGE and N_CONVERT, where LXF rests at the grounded P and the clamp carries no current. They are off during every flip, and in P_CHARGE and P_CONVERT after the hold. A one-off DC deck of the four cells with the SFLIP drain junction, not kept, gives 40 mA at -0.53 V at every corner and 10 mA at -0.23 to -0.30 V, and 0.09 to 0.17 nA of leakage when disabled at fast with LXF at 1 to 4.5 V. The failures below were met on the ``flip_pair`` and ``flip`` benches (``signoff sim signoff/sliph.toml BENCH --corner CORNER``) and on debug copies of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At an N_FLIP ended by its crossing, LXF fell to -0.72, -0.80 and -0.63 V at tt, slow and fast (``flip_pair``, vflip 3.3, ZCD enabled). After a P_FLIP timeout it fell to -0.74 V at tt and -0.92 V at slow from 3.7 V, and to -0.77 V at slow from 1.5 V.
+     - When SFLIP opens, LF still drives current out of LXF. After a crossing end that is 9.8 mA at tt, which only the SFLIP NMOS drain junction takes for the 6 ns until SCL closes. After a P_FLIP timeout it is the reversed current, up to about 40 mA at slow from 3.7 V, which no switch takes in N_CHARGE. A DC sweep of the SFLIP cell alone gives -0.72 V at 9.7 mA at tt and -0.92 V at about 28 mA at slow.
+     - The LXF catch clamp. After the crossing end LXF stays above -0.27, -0.31 and -0.19 V at tt, slow and fast. With both flips timed out the lowest node is -0.35, -0.52 and -0.23 V from 3.7 V and -0.25, -0.29 and -0.16 V from 1.5 V, so ``node_low_timeout`` is met at every corner.
+   * - An enable that held the clamp only after a timed-out P_FLIP (a second keep latch) left LXF at -0.50 V at tt after every normal P_FLIP (``flip_pair``, tt, vflip 3.3, ZCD enabled).
+     - Once the P_FLIP tail through the LXF-side body diode ends, LXF stands near V(N) and rings with LF towards the grounded P, and its first swing below ground ends on the substrate diode.
+     - The clamp stays enabled through the N-side modes. The ``flip`` bench's lowest node at tt went from -0.49 and -0.50 V to -0.19 V from 2.0 and 3.3 V. While the tail flows the enabled natives also conduct, which lowers the flip efficiency at fast by 0.0010 from 2.0 V and 0.0005 from 3.3 V. At tt it moves by less than 0.0003.
+   * - With that latch, the mapped controller gave one buck pulse too many in every convert phase of the controller bench (``make logic``, mapped netlist), while the RTL passed.
+     - At the end of each tail the pulse register clears ``phase_off`` and sets ``stop`` on the same pulse clock edge, and ``pulse_on`` glitches high whenever ``phase_off`` falls first, which depends on the gates that ABC picks.
+     - Not mended at its cause. The committed enable maps without the glitch (0 failures on the RTL and on the mapped netlist), and the race stands in the open items (``pulse_race``).
+
 Attempts on the power row
 -------------------------
 
