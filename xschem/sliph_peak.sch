@@ -1059,7 +1059,7 @@ C {devices/lab_pin.sym} 1600 -2270 0 0 {name=l263 lab=TIMERS}
 C {devices/lab_pin.sym} 1560 -2300 0 0 {name=l264 lab=PBIAS}
 C {devices/lab_pin.sym} 1600 -2330 0 0 {name=l265 lab=VDD}
 C {devices/lab_pin.sym} 1600 -2300 0 0 {name=l266 lab=VDD}
-T {Stops the timer current once done} 1840 -2370 0 0 0.2 0.2 {}
+T {Timer current path until done; the latch takes it over} 1840 -2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -2300 0 0 {name=MTIMERSTOP
 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1128,7 +1128,7 @@ C {devices/lab_pin.sym} 640 -2580 0 0 {name=l281 lab=TB}
 C {devices/lab_pin.sym} 600 -2550 0 0 {name=l282 lab=T}
 C {devices/lab_pin.sym} 640 -2520 0 0 {name=l283 lab=VSS}
 C {devices/lab_pin.sym} 640 -2550 0 0 {name=l284 lab=VSS}
-T {Positive feedback: snaps T to VDD at the threshold} 880 -2620 0 0 0.2 0.2 {}
+T {Latch fed from the timer current, not VDD, so that no time step can lift T over its threshold} 880 -2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -2550 0 0 {name=MTLATCH
 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1142,7 +1142,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -2520 0 0 {name=l285 lab=T}
 C {devices/lab_pin.sym} 920 -2550 0 0 {name=l286 lab=TB}
-C {devices/lab_pin.sym} 960 -2580 0 0 {name=l287 lab=VDD}
+C {devices/lab_pin.sym} 960 -2580 0 0 {name=l287 lab=TIMERS}
 C {devices/lab_pin.sym} 960 -2550 0 0 {name=l288 lab=VDD}
 T {Done inverter} 1200 -2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -2550 0 0 {name=MDONEP
