@@ -6,11 +6,14 @@ SLIPH system bench: four vibration periods into the battery
 * Integration
 * The controller runs event-driven, so the matrix is solved by KLU. Gear damps the
 * point-to-point ringing that trapezoidal integration leaves on the coils after every
-* switch event. With trtol forced to 1 by the XSPICE devices, a relative tolerance
-* of 2e-3 halves the run time and moves the power figure by less than the spread from
-* one convert phase to the next. A truncation tolerance of 3 ran 1.7 times faster but
-* let the peak detector's blanking timer jump at fast, so it stays at 1.
-.options klu method=gear reltol=2e-3
+* switch event. A relative tolerance of 2e-3 halves the run time and moves the power
+* figure by less than the spread from one convert phase to the next.
+* The XSPICE devices would force the truncation tolerance to 1. It is set to 3, which
+* cuts the time points of a convert phase by a third, now that the peak detector's
+* blanking timer can no longer be lifted over its threshold by a large step. A
+* tolerance of 5 or more, or a charge floor (chgtol) of 1e-13, lengthens the on-times
+* and changes the pulse count of a convert phase.
+.options klu method=gear reltol=2e-3 xtrtol=3
 
 * Start at the end of an N_FLIP
 * P sits at 0.85 VR = 0.952 VBAT, and the source current still flows the old way for about 0.3 ms.
