@@ -32,10 +32,11 @@ cpk pk 0 5f
 xnext pk 0 0 vload vload pkb sky130_fd_sc_hd__inv_1
 
 .save v(p) v(pk) v(xpk.blank) i(vdd) i(vcp)
-* Gear integration and a truncation tolerance of 1, as in the whole-circuit benches
-* With trapezoidal steps of 5 us the timer node jumped over its threshold in two of
-* twenty mismatch samples, and with Gear at the default tolerance of 7 it still did
-* in one sample with slow transistors and fast passives.
+* Gear integration and a truncation tolerance of 1
+* While the blanking latch was fed from VDD, the timer node jumped over its threshold
+* with trapezoidal steps of 5 us in two of twenty mismatch samples, and with Gear at
+* the default tolerance of 7 in one sample with slow transistors and fast passives.
+* Fed from the timer current, it blanks alike at a tolerance of 1 and 7.
 .option method=gear trtol=1
 .tran 1u 2.5m 0 5u
 
