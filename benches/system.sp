@@ -11,8 +11,8 @@ SLIPH system bench: four vibration periods into the battery
 * The XSPICE devices would force the truncation tolerance to 1. It is set to 3, which
 * cuts the time points of a convert phase by a third, now that the peak detector's
 * blanking timer can no longer be lifted over its threshold by a large step. A
-* tolerance of 5 or more, or a charge floor (chgtol) of 1e-13, lengthens the on-times
-* and changes the pulse count of a convert phase.
+* tolerance of 5 or more lengthens the on-times, and a charge floor (chgtol) of 1e-13
+* widens their scatter, so both change the pulse count of a convert phase.
 .options klu method=gear reltol=2e-3 xtrtol=3
 
 * Start at the end of an N_FLIP
