@@ -219,13 +219,13 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - Gear integration in the ``system`` bench. With reltol 2e-3 as well, 7 ms took 220 s. The full run takes 10.6, 12.2 and 9.1 CPU minutes at tt, slow and fast in the clean-clone ``make test`` run, over the 10-minute target, which stands in the open items.
    * - With ``xtrtol = 7`` (the default truncation tolerance for the analog part) pkn fired 65 us after a P_FLIP, inside its 0.7 ms blanking.
      - The blanking timer of the peak detector follows the step control. Its cause inside the block is not found yet.
-     - The benches keep trtol at 1, as ngspice sets it with any XSPICE device. The peak detector's sensitivity stands in the open items.
+     - The benches kept trtol at 1, as ngspice sets it with any XSPICE device. The blanking latch was repaired later (see Whole-circuit run time below).
    * - At fast the macro drew 1.05 uA from VDD in charge mode and delivered 0.65 uW.
      - The new turn-on delay chains used 0.15 um PMOS devices, which leak about 28 nA/um when off at ff and 70 C. The output PMOS of each of the eight chains was off while idle.
      - Those devices, and the input inverter PMOS of the pswitch driver, go to L 0.25. VDD current at fast fell to 0.47 uA and power rose to 8.9 uW.
    * - In the same fast run pkp fired 60 us after an N_FLIP, inside its blanking, and started a flip from 3.1 V that took P and N to -0.56 and -0.43 V.
      - The blanking timer node (9.8 pF charged by 10 nA) jumped from 0 to 0.94 V in one 1 us step, and its latch then snapped it to VDD. No current in the circuit can do that, so an accepted step found the latched solution of the timer's positive feedback. The run with the leakage fix above did not repeat it.
-     - Not mended in the block. It stands in the open items with the other step-control sensitivity of the peak detector.
+     - Mended later by feeding the blanking latch from the timer current (see Whole-circuit run time below).
    * - The first ``powerup`` bench saw no flip at all in 4.5 ms at typical.
      - Reset was released at 2.2 ms, after P had already fallen to ground, so the first peak it could see came near 5.6 ms.
      - Reset is released at 1.92 ms, while P falls through 0.5 V, and the bench runs 8.6 ms and measures the first two flips.
@@ -242,6 +242,31 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - The operating point put the M node of the N-side ZCD at -6.3e14 V. M connects only through three res_xhigh_po legs (45, 24.2 and 7.9 mm), and the kit's model scales their body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2), which turns negative beyond a few hundred kV, so Newton found a second, false solution. A 1 Tohm shunt on every node, tried first, moved that solution without removing it, and P then climbed to 20 V.
      - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. The other benches that start the ZCDs from an initial condition on P have no such guard and stand in the open items (``false_op``), though none was seen to fail.
 
+
+Whole-circuit run time
+----------------------
+
+The four-period run must take at most 10 CPU minutes a corner. It took 54.2, 43.6 and 67.4 minutes at tt, slow and fast in the clean-clone CI run of the tree before this section. A debug copy of the ``convert`` deck with the ``system`` bench's options (Gear, reltol 2e-3, a 5 us step ceiling, tt) took 13,365 accepted time points, 5,281 rejected ones and 73,787 Newton iterations for 1.1 ms. 12,106 of those points fall in the 7.4 us convert phase, about 550 a pulse, and the convert phases hold about 90% of the points of the system run. Each pulse has about 17 logic transitions, each resolved in 15 to 30 steps of 20 to 50 ps, which the truncation error of sub-nanosecond analog edges sets at trtol 1. 55% of the convert points fall within 2 ns of an edge of the pulse former (six a pulse) and 19% after the LXB sense. Device evaluation takes 74% of the CPU time, about 4.4 ms an iteration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With ``xtrtol=3`` the blanking timer at fast jumped over its threshold 61 us after a flip (8 flips, 3.99 uW), and at the ``slow_fast_rc`` crossing with trtol 7 one peak bench sample blanked for only 46 us (lag row 74.7%).
+     - Reasoned, not shown in a run: the latch PMOS fed the 9.8 pF timer node straight from VDD, so for steps above about 1 us the step's equations had a second solution in which the latch supplies C times the voltage change over the step, and a step could land on it.
+     - The latch draws from the timer current node, so the timer node can never rise faster than the timer current allows. In the ``peak`` bench (20 mismatch samples) the blanking moves by 5 us or less and the lag row is unchanged (14.20% at tt, 14.08% at fast); at the crossing it blanks alike at trtol 1 and 7 (0.48 to 0.62 ms, lag 14.46%). The timer keeps drawing its current after the blanking until its node reaches VDD, so the detector's active current averaged over a half period rises from 37 to 42 nA to 43 to 47 nA at tt and from 44 to 48 nA to 61 to 63 nA at fast.
+
+Attempts on the run time, each on the tree it names:
+
+1. Gear integration with reltol 2e-3 and the controller event-driven, before the sensed pulse sequence: 10.3 minutes at tt (see Attempts on the power row). With the sensed pulse sequence the same settings took 54.2, 43.6 and 67.4 minutes (clean-clone CI run).
+2. ``xtrtol=3`` with the old blanking timer: the first 6 ms in 381 s against 650 s, but the timer jump above at fast, so it was taken back.
+3. ``xtrtol=3`` with the repaired timer, kept: 33.6, 39.3 and 40.9 CPU minutes at tt, slow and fast on a loaded machine (``signoff sim signoff/sliph.toml system --corner CORNER``), with 4 flips and 4 converts, 14.24, 14.79 and 11.27 uW, and the node range unchanged.
+4. Looser settings on the convert proxy (debug copies at tt, one change each). Iteration counts against the system options (73,787): input bridge delay 0.1 ns 71,286; chgtol 3e-14 65,904; chgtol 1e-13 55,342; chgtol 1e-12 24,231 but 16 pulses against 22 and 91.4% against 90.0%; xtrtol 3 54,805 (kept); xtrtol 3 with chgtol 1e-13 35,079, but the whole run at tt then took 33.7 minutes with no gain and a highest node of 4.92 V; xtrtol 5 with chgtol 1e-13 27,769 and xtrtol 7 23,075, but the on-time product Ton (Vin - VBAT) grows from 174 to 181 V ns to 190 and 206 V ns, which the design holds constant. ``bypass=1`` ran the charge phase about three times slower.
+
+Options alone cannot reach 10 minutes, because each pulse-former and LXB-sense edge still needs its 1 ns ramp resolved. The target stays open (``system_cpu``).
 
 Buck pulse sequence
 -------------------
