@@ -44,7 +44,7 @@ Serious findings
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
      - One system bench per corner prints power and the model error. Faults aim at the block benches.
-     - ``system`` bench (prints ``cpu_min``, 10.6 minutes at typical with the controller event-driven); see L1
+     - ``system`` bench (prints ``cpu_min``); see L1
 
 Minor findings
 --------------
@@ -126,7 +126,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
      - With the controller as the kit's transistor cells a four-period run took 74 minutes, and the flip-flops lost state unless the step was at most 1 us.
      - serious
      - The whole-circuit benches run the mapped controller event-driven through d_cosim and Icarus, with KLU. The quiescent bench keeps the transistor cells.
-     - ``system`` bench prints ``cpu_min`` (10.6, 12.2 and 9.1 minutes at tt, slow and fast, over the 10-minute target, listed)
+     - ``system`` bench prints ``cpu_min``. It was 10.3 minutes at tt before the sensed pulse sequence, and it is now 33.6, 39.3 and 40.9 minutes at tt, slow and fast with a truncation tolerance of 3, over the 10-minute target, which stands in the open items (``system_cpu``)
    * - L2
      - The one full-length run gave -0.29 uW: the cycle stopped after the first N-side peak.
      - serious
@@ -204,7 +204,7 @@ Review of the revision
      - The buck samples the continuous-time level detector at toff_done, a race once in about 5,000 phases.
      - minor
      - The level passes a kit latch that closes as the off-time starts and as the peak arrives, so each register samples a settled value.
-     - row ``level_latch_clean`` (``level_latch`` bench, controller as transistor cells, the level falls from 30 ns before to 15 ns after the off-time start and within 1 ns of its end); controller bench cases for a level that falls in the on-time, the off-time and the tail, turns unknown while latched, or moves just after the peak
+     - row ``level_latch_clean`` (``level_latch`` bench, controller as transistor cells, the level falls from 30 ns before to 15 ns after the latch closes as the off-time starts, and within 1 ns of the off-time's end); controller bench cases for a level that falls in the on-time, the off-time and the tail, turns unknown while latched, or moves just after the peak
    * - V5
      - RESET_N opens every switch at once, also with current in an inductor.
      - serious
