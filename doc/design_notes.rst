@@ -240,7 +240,7 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - A truncation tolerance of 3 (``xtrtol=3``) ran the first 6 ms in 381 s against 650 s with the battery charge 0.3% apart, but at fast the peak detector's blanking timer then jumped over its threshold 61 us after a flip, pkn fired in the post-flip dip, and the window held 8 flips and 2 converts (3.99 uW). The bench stays at a tolerance of 1 with a bound of 120 minutes, and the 10-minute target stays open (``system_cpu``).
    * - The reset bench's pulse case stopped at its first time point at fast (``reset``, ``--corner fast``, ``reset_case=1``).
      - The operating point put the M node of the N-side ZCD at -6.3e14 V. M connects only through three res_xhigh_po legs (45, 24.2 and 7.9 mm), and the kit's model scales their body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2), which turns negative beyond a few hundred kV, so Newton found a second, false solution. A 1 Tohm shunt on every node, tried first, moved that solution without removing it, and P then climbed to 20 V.
-     - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. The other benches that start the ZCDs from an initial condition on P have no such guard and stand in the open items (``false_op``), though none was seen to fail.
+     - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. In a later clean-clone CI run the flip bench at tt from 3.3 V settled the same way, with M at 82 kV, and stopped at 0.68 ms with a node at 24 V, so the ``system``, ``flip``, ``convert`` and ``flip_pair`` benches now set both M nodes the same way, and the flip run then starts with M at 0.54 V. The level detector's xhigh_po chains have no such guard and stand in the open items (``false_op``).
 
 
 Whole-circuit run time
