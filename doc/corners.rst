@@ -124,7 +124,7 @@ Failures met at the crossings
 -----------------------------
 
 Blanking at slow_fast_rc
-   In one of the 20 samples the blanking ended after 46 us and the detector fired 75 us after the flip. Gear integration at ngspice's default truncation tolerance of 7 accepted a 2 us step in which the timer node jumped 1 V while the bias was still starting. The same sample blanks for 0.61 ms with 1 us steps or with a tolerance of 1. The peak bench now runs at ``trtol=1``, as the whole-circuit benches do, and the lag at tt is unchanged at 14.2%.
+   In one of the 20 samples the blanking ended after 46 us and the detector fired 75 us after the flip. Gear integration at ngspice's default truncation tolerance of 7 accepted a 2 us step in which the timer node jumped 1 V while the bias was still starting. The same sample blanks for 0.61 ms with 1 us steps or with a tolerance of 1. The peak bench now runs at ``trtol=1``, as the whole-circuit benches do, and the lag at tt is unchanged at 14.2%. Later the blanking latch was fed from the timer current (design notes, Whole-circuit run time). With that repair a run of the peak bench at this crossing with the tolerance set back to 7, not kept, blanked for 0.48 to 0.62 ms in every sample, with a lag of 14.46%.
 
 Flip timeout at fast_low
    The timer discharges its capacitor from VDD to a Schmitt threshold with a fixed 100 nA, so its time follows VDD. At ff, 70 C and 1.6 V it fired after 2.13 us, before a flip ends at its zero crossing (about 2.2 us). The timer capacitor is now 13% larger, which gives 2.39 us there, 2.90 us at fast, 3.19 us at tt and 3.51 us at slow. The row ``flip_timeout_min`` holds it above 2.4 us at the sign-off corners.
