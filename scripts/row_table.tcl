@@ -1,5 +1,7 @@
 # Row table of a sign-off run
 
+package require csv
+
 namespace eval rows {}
 
 # Read the limits of every [[spec]] row from configuration files
@@ -52,7 +54,7 @@ proc rows::values {path} {
     }
     set table {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: unparsed line $line"
         }
@@ -60,8 +62,10 @@ proc rows::values {path} {
         if {![string is double -strict $value]} {
             error "$path: garbled value in $line"
         }
-        set corner [lindex $where 0]
-        set point [join [lrange $where 1 end]]
+        # A mismatch row's place reads like "tt, 3sigma of 20 samples"
+        set first [lindex [split $where " "] 0]
+        set corner [string trimright $first ,]
+        set point [string trim [string range $where [string length $first] end]]
         lappend table [list $row $point $corner $value $unit $netlist]
     }
     if {![llength $table]} {

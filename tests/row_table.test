@@ -20,6 +20,11 @@ test table-known {rows, points, limits and corners land in their cells} -body {
 | node_low_timeout | vflip=3.7 zcd_enabled=0.0 | at least -0.7 | -0.74 | -0.92 |  | V | schematic |
 | zcd_error |  |  | 5.15 |  |  | % | extracted |}
 
+# A mismatch row's place is quoted and holds a comma
+test quoted-place {a quoted place splits into corner and point} -body {
+    rows::values [file join $cases values_quoted.csv]
+} -result {{zcd_error {3sigma of 20 samples} tt 5.15 % schematic}}
+
 # A bench's minutes must not be taken as a row's bound
 test limits-only-spec {keys outside [[spec]] are ignored} -body {
     dict keys [rows::limits [list [file join $cases limits.toml]]]

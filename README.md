@@ -15,48 +15,101 @@ SLIPH is a storage-less piezoelectric harvester macro on SKY130. It charges a 3.
                |  SHN
    peak x2   ZCD x2   level   on-time gen   clock hold + Schmitt triggers
       \________\_________\_________/____________/
-                 sliph_ctrl (six modes, 57 sky130_fd_sc_hd cells)
+                 sliph_ctrl (six modes, 61 sky130_fd_sc_hd cells)
 ```
 
 The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP, N_CHARGE, N_CONVERT and N_FLIP. Each mode ends on one detector edge. A peak detector is blanked for 0.7 ms after each flip, a zero-crossing detector (ZCD) ends each flip at the LF current zero, a level detector decides whether to convert, and the on-time generator times each buck pulse and the 3 us flip timeout.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/sliph.toml`) on the tree before the last commit, which took 70 minutes of wall time on 8 cores and ended SIGNOFF FAIL for one reason only: the `zcd_dc_recovery` row lacked the written reason that a row on a bench without the battery supply needs, which the last commit adds. That run was not repeated, so CI has not yet passed on this tree. The ZCD's own configuration (`signoff/zcd.toml`) ends SIGNOFF PASS in a separate run. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Power into the battery, last two of four periods | 14.2 uW | 14.9 uW | 11.2 uW | `system` |
+| Power into the battery, last two of four periods | 14.2 uW | 14.7 uW | 11.3 uW | `system` |
 | Flips and convert phases in the measured window | 4 and 4 | 4 and 4 | 4 and 4 | `system` |
-| CPU time of the four-period run | 54.2 min | 43.6 min | 67.4 min | `system` |
+| CPU time of the four-period run | 30.5 min | 24.1 min | 41.4 min | `system` |
 | PHASE code from the tester's trim | 7 | 4 | 14 | `system` |
-| Highest and lowest node (P, N, LXF, LXB, switch common sources) | -0.73 to 4.73 V | -0.80 to 4.79 V | -0.64 to 4.89 V | `system` |
-| Flip efficiency from 2.0 V | 0.921 | 0.908 | 0.924 | `flip`, vflip 2.0 |
-| Flip efficiency from 3.3 V | 0.896 | 0.880 | 0.909 | `flip`, vflip 3.3 |
-| Conversion efficiency of one convert phase | 90.0% | 91.7% | 84.1% | `convert` |
-| Pulses in that phase | 22 | 14 | 38 | `convert` |
-| Largest LB current as a pulse starts, and the last pulse's peak | 0.39 and 2.62 mA | 0.34 and 3.10 mA | 0.43 and 2.16 mA | `convert` |
+| Lowest and highest node (P, N, LXF, LXB, switch common sources) | -0.31 to 4.43 V | -0.68 to 4.17 V | -0.26 to 4.67 V | `system` |
+| Flip efficiency from 2.0 V | 0.921 | 0.908 | 0.923 | `flip`, vflip 2.0 |
+| Flip efficiency from 3.3 V | 0.897 | 0.880 | 0.908 | `flip`, vflip 3.3 |
+| Conversion efficiency of one convert phase | 89.9% | 91.7% | 84.7% | `convert` |
+| Pulses in that phase | 23 | 14 | 35 | `convert` |
+| Largest LB current as a pulse starts, and the last pulse's peak | 0.41 and 2.52 mA | 0.38 and 3.13 mA | 0.44 and 2.11 mA | `convert` |
 | Least dead time between SLS and the high side | 6.3 ns | 13.5 ns | 3.8 ns | `convert` |
-| Lowest node in the convert bench | -0.31 V | -0.36 V | -0.25 V | `convert` |
-| Quiescent power in charge mode | 0.339 uW | | | `quiescent` |
-| Peak-detection lag, 3 sigma of 20 mismatch samples | 14.2% of the half period | | | `peak` |
-| ZCD error after trim, extracted, 3 sigma of 20 samples | 5.15% of the half resonance period | | | `trim` |
-| ZCD error at PHASE 6 and mid TRIM, extracted, 3 sigma of 20 samples | 6.05% | | | `trim` |
-| ZCD error left 3 ms after 0.9 V of wrong charge (row judged in a separate run of this bench) | 6.7 mV | 22.5 mV | 3.4 mV | `zcd` |
-| ZCD comparator delay, 3.3 V ring, mid codes | 48.6 ns | 50.3 ns | 23.1 ns | `zcd_ring` (`signoff/zcd.toml`) |
-| ZCD cell area, each of two | 187,930 um2 | | | `signoff/zcd.toml` |
+| Lowest node in the convert bench | -0.31 V | -0.35 V | -0.26 V | `convert` |
+| Quiescent power in charge mode | 0.393 uW | | | `quiescent` |
 | On-time loop phase margin | 65.8 deg | 65.2 deg | 66.9 deg | `vot_loop` |
-| Flip timeout | 3.19 us | 3.51 us | 2.90 us | `vot` |
 | Longest of the first two flips after power-up | 2.37 us | 2.27 us | 2.21 us | `powerup` |
-| Lowest node with both flips ended by the timeout, from 1.5 and 3.7 V | -0.67 and -0.74 V | -0.77 and -0.92 V | -0.55 and -0.63 V | `flip_pair` |
-| LXF minus P with the clamp on, after an N_FLIP ended by the ZCD | 1.8 mV | 1.8 mV | 1.9 mV | `flip_pair` |
-| Node range with reset at the peak flip current | -0.52 to 4.00 V | -0.57 to 3.92 V | -0.48 to 4.30 V | `reset`, case 0 |
-| Node range with reset inside the first on-time | -0.30 to 4.83 V | -0.36 to 4.53 V | no figure (does not start) | `reset`, case 1 |
-| Largest LB current while VDD ramps to 1.4 V, latches started on | 1.06 mA | 0.18 mA | 0.94 mA | `ramp` |
-| Level latch runs with an unclean decision, of 8 | 0 | 1 | 2 | `level_latch` |
+| Lowest node with both flips ended by the timeout, from 1.5 and 3.7 V | -0.22 and -0.34 V | -0.24 and -0.53 V | -0.16 and -0.23 V | `flip_pair` |
+| LXF minus P with the clamp on, after an N_FLIP ended by the ZCD | 2.6 mV | 1.6 mV | 1.6 mV | `flip_pair` |
+| Node range with reset at the peak flip current | -0.50 to 3.88 V | -0.56 to 3.92 V | -0.45 to 3.78 V | `reset`, case 0 |
+| Node range with reset inside the first on-time | -0.31 to 4.28 V | -0.36 to 3.98 V | -0.26 to 4.58 V | `reset`, case 1 |
+| Largest LB current while VDD ramps, latches and pairs started on | 0.20 mA | 0.06 mA | 0.23 mA | `ramp` |
+| Largest LF current in the same run | 0.60 mA | 0.86 mA | 0.53 mA | `ramp` |
+| Level latch runs with an unclean decision, of 8 | 0 | 0 | 0 | `level_latch` |
+| ZCD error left 3 ms after 0.9 V of wrong charge | 6.7 mV | 22.5 mV | 3.4 mV | `zcd` |
 | Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
 
-The controller maps onto 57 sky130_fd_sc_hd cells. Rows of the project's own (node ranges, clamp, reset, supply ramp, level latch, pulse start current, dead time, power-up, flip timeout, ZCD recovery) are in `signoff/sliph.toml`, the specification's rows in `signoff/sliph.limits.toml`, copied from the locked file. Every row that fails stands in `signoff/pending` with its reason and best figure, and `make test` prints that list. The crossings of the operating ranges (fast and hot at low supply, slow transistors with fast passives and the reverse) were run outside CI and are recorded in `doc/corners.rst`.
+The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (node ranges, clamp, reset, supply ramp, level latch, pulse start current, dead time, power-up, flip timeout, ZCD recovery) are in `signoff/sliph.toml`, the specification's rows in `signoff/sliph.limits.toml`, copied from the locked file. Every row that fails stands in `signoff/pending` with its reason and best figure, and `make test` prints that list. The crossings of the operating ranges (fast and hot at low supply, slow transistors with fast passives and the reverse) were run outside CI and are recorded in `doc/corners.rst`.
+
+### Every row
+
+The table below lists every row of `signoff/sliph.toml` at each corner and operating point, with the worst value of a mismatch row's samples as signoff judges it. It was written by `make rows` (`scripts/row_table.tcl`) from the same run's `values.csv`. "Netlist" is signoff's own label, which reads schematic for every row, although the run's netlists of the system, flip, convert, flip_pair, reset, powerup, quiescent, ramp, trim and zcd benches hold the ZCD as extracted by Magic (their `cells.spice` says so), so for those rows the ZCD is extracted and every other block is a schematic. This stands in the open items as `netlist_label`.
+
+| Row | At | Limit | tt | slow | fast | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| power |  | at least 4 | 14.25 | 14.74 | 11.28 | uW | schematic |
+| power_typical |  | at least 4 | 14.25 |  |  | uW | schematic |
+| power_stretch |  | at least 10 | 14.25 |  |  | uW | schematic |
+| flip_efficiency | vflip=2.0 | at least 0.70 | 0.9213 | 0.9082 | 0.9233 |  | schematic |
+| flip_efficiency | vflip=3.3 | at least 0.70 | 0.8968 | 0.8804 | 0.9081 |  | schematic |
+| convert_efficiency |  | at least 70 | 89.86 | 91.71 | 84.66 | % | schematic |
+| zcd_error | 3sigma of 20 samples | at most 10 | 5.151 |  |  | % of half resonance period | schematic |
+| zcd_untrimmed | 3sigma of 20 samples | at most 10 | 6.051 |  |  | % of half resonance period | schematic |
+| peak_lag | 3sigma of 20 samples | at most 15 | 14.2 |  |  | % of half vibration period | schematic |
+| quiescent |  | at most 1 | 0.3933 |  |  | uW | schematic |
+| vot_stability |  | at least 45 | 65.82 | 65.17 | 66.95 | deg | schematic |
+| logic_bench |  | at most 0 | 0 |  |  |  | configured |
+| logic_reset |  | at most 0 | 0 |  |  |  | configured |
+| node_high_system |  | at most 5.0 | 4.431 | 4.168 | 4.674 | V | schematic |
+| node_low_system |  | at least -0.7 | -0.3111 | -0.6812 | -0.2641 | V | schematic |
+| node_high_flip | vflip=2.0 | at most 5.0 | 2.897 | 2.959 | 2.784 | V | schematic |
+| node_high_flip | vflip=3.3 | at most 5.0 | 3.878 | 3.916 | 3.785 | V | schematic |
+| node_low_flip | vflip=2.0 | at least -0.7 | -0.1854 | -0.2082 | -0.1651 | V | schematic |
+| node_low_flip | vflip=3.3 | at least -0.7 | -0.1883 | -0.212 | -0.1701 | V | schematic |
+| node_high_convert |  | at most 5.0 | 4.335 | 4.035 | 4.629 | V | schematic |
+| node_low_convert |  | at least -0.7 | -0.3107 | -0.3492 | -0.2565 | V | schematic |
+| lb_start_convert |  | at most 1.0 | 0.4099 | 0.3772 | 0.4439 | mA | schematic |
+| dead_time_convert |  | at least 1.0 | 6.284 | 13.48 | 3.795 | ns | schematic |
+| level_latch_clean |  | at most 0 | 0 | 0 | 0 |  | schematic |
+| node_high_timeout | vflip=1.5 zcd_enabled=0 | at most 5.0 | 3.129 | 2.883 | 3.151 | V | schematic |
+| node_high_timeout | vflip=3.7 zcd_enabled=0 | at most 5.0 | 4.288 | 3.603 | 4.39 | V | schematic |
+| node_low_timeout | vflip=1.5 zcd_enabled=0 | at least -0.7 | -0.2172 | -0.237 | -0.1621 | V | schematic |
+| node_low_timeout | vflip=3.7 zcd_enabled=0 | at least -0.7 | -0.3443 | -0.5257 | -0.2251 | V | schematic |
+| lf_clamp_gate | vflip=3.3 zcd_enabled=1 | at most 0.3 | 1.101e-07 | 3.294e-08 | 4.098e-07 | V | schematic |
+| lf_clamp_offset | vflip=3.3 zcd_enabled=1 | at most 300 | 2.615 | 1.579 | 1.605 | mV | schematic |
+| lf_clamp_gate_timeout | vflip=1.5 zcd_enabled=0 | at most 0.3 | 1.583e-06 | 3.92e-06 | 4.456e-06 | V | schematic |
+| lf_clamp_gate_timeout | vflip=3.7 zcd_enabled=0 | at most 0.3 | 2.198e-05 | 2.817e-06 | 8.324e-06 | V | schematic |
+| lf_clamp_offset_timeout | vflip=1.5 zcd_enabled=0 | at most 300 | 0.03149 | 0.08467 | 0.1447 | mV | schematic |
+| lf_clamp_offset_timeout | vflip=3.7 zcd_enabled=0 | at most 300 | 0.0003206 | 0.001049 | 0.003197 | mV | schematic |
+| node_high_reset | reset_case=0 | at most 5.0 | 3.878 | 3.916 | 3.785 | V | schematic |
+| node_high_reset | reset_case=1 | at most 5.0 | 4.281 | 3.983 | 4.577 | V | schematic |
+| node_low_reset | reset_case=0 | at least -0.7 | -0.4969 | -0.5605 | -0.446 | V | schematic |
+| node_low_reset | reset_case=1 | at least -0.7 | -0.307 | -0.3616 | -0.2588 | V | schematic |
+| ramp_lb_current |  | at most 1 | 0.1968 | 0.06133 | 0.2257 | mA | schematic |
+| ramp_lf_current |  | at most 1 | 0.6027 | 0.8621 | 0.5288 | mA | schematic |
+| ramp_sls_gate |  | at most 0.5 | 0.01104 | 0.002841 | 0.01405 | V | schematic |
+| ramp_flip_gate |  | at most 0.5 | 0.002426 | 6.302e-05 | 0.002737 | V | schematic |
+| powerup_flip |  | at most 3 | 2.369 | 2.272 | 2.207 | us | schematic |
+| flip_timeout_min |  | at least 2.4 | 3.188 | 3.507 | 2.903 | us | schematic |
+| zcd_dc_recovery |  | at most 30 | 6.734 | 22.49 | 3.415 | mV | schematic |
+
+The drawn ZCD's own configuration (`signoff/zcd.toml`) judges its DRC, LVS and extraction, its planted layout fault and one row:
+
+| Row | At | Limit | tt | slow | fast | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| zcd_delay |  | at most 60 | 48.59 | 50.33 | 23.07 | ns | layout |
 
 ## Tools
 
@@ -71,6 +124,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
 | `make layout` | draws the ZCD with Magic into `build/layout/sliph_zcd.gds` |
 | `make picture` | renders that layout to `doc/zcd_layout.png` with KLayout |
+| `make rows` | prints every row of the last sign-off run at each corner as a Markdown table |
 | `make crossings` | runs the block benches at the crossings of the operating ranges (outside CI, see `doc/corners.rst`) |
 | `signoff sim signoff/sliph.toml BENCH --corner tt` | runs one bench at one corner |
 
