@@ -126,7 +126,7 @@ The first landing was read as netlists, benches, notes and sign-off output, and 
      - With the controller as the kit's transistor cells a four-period run took 74 minutes, and the flip-flops lost state unless the step was at most 1 us.
      - serious
      - The whole-circuit benches run the mapped controller event-driven through d_cosim and Icarus, with KLU. The quiescent bench keeps the transistor cells.
-     - ``system`` bench prints ``cpu_min``. It was 10.3 minutes at tt before the sensed pulse sequence, and it is now 33.6, 39.3 and 40.9 minutes at tt, slow and fast with a truncation tolerance of 3, over the 10-minute target, which stands in the open items (``system_cpu``)
+     - ``system`` bench prints ``cpu_min``. It was 10.3 minutes at tt before the sensed pulse sequence, and it is now 30.5, 24.1 and 41.4 minutes at tt, slow and fast with a truncation tolerance of 3 (clean-clone CI run of e6a89f4), over the 10-minute target, which stands in the open items (``system_cpu``)
    * - L2
      - The one full-length run gave -0.29 uW: the cycle stopped after the first N-side peak.
      - serious
