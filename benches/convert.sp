@@ -16,11 +16,8 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 .param trim_n = 8
 .ic v(p) = {1.13 * vdd} v(n) = 0 v(lxf) = {1.13 * vdd}
 
-* Start each ZCD's M node near its divider level
-* The kit's xhigh_po model turns its resistance negative beyond a few hundred
-* kV, and M sits on three xhigh_po legs, so the operating point can otherwise
-* settle with M tens of kV off (82 kV in one flip run at tt).
-.nodeset v(xdut.xzcdp.m) = {0.117 * (1.13 * vdd)} v(xdut.xzcdn.m) = {0.217 * (1.13 * vdd)}
+.param zcd_start = {1.13 * vdd}
+.include zcd_start.spice
 
 .tran 1u 1.1m 0 200n
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2) v(xdut.xpower.cshp) v(xdut.xpower.csdmp)

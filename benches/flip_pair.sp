@@ -19,11 +19,8 @@ SLIPH flip pair bench: a P_FLIP and an N_FLIP, ended by the ZCD or by the timeou
 .param trim_n = 8
 .ic v(p) = {vflip - 0.8} v(n) = 0 v(lxf) = {vflip - 0.8}
 
-* Start each ZCD's M node near its divider level
-* The kit's xhigh_po model turns its resistance negative beyond a few hundred
-* kV, and M sits on three xhigh_po legs, so the operating point can otherwise
-* settle with M tens of kV off (82 kV in one flip run at tt).
-.nodeset v(xdut.xzcdp.m) = {0.117 * (vflip - 0.8)} v(xdut.xzcdn.m) = {0.217 * (vflip - 0.8)}
+.param zcd_start = {vflip - 0.8}
+.include zcd_start.spice
 
 * Disable both ZCDs
 * A ZCD that never fires is modelled by holding its comparator output at ground,

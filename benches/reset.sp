@@ -20,12 +20,8 @@ SLIPH reset bench: RESET_N asserted at the peak flip current or inside a buck pu
 .param tmax = {reset_case > 0.5 ? 0.2u : 1u}
 .ic v(p) = {vstart} v(n) = 0 v(lxf) = {vstart}
 
-* Start the ZCD M dividers near their DC level
-* The kit's xhigh_po model turns its resistance negative beyond a few hundred kV,
-* so the operating point at fast with PHASE 14 settled with zcn's M node near
-* -6e14 V and the first time step failed. Each M sits on three xhigh_po legs, to
-* P (45 mm), N (24.2 mm) and ground (7.9 mm).
-.nodeset v(xdut.xzcdp.m) = {0.117 * vstart} v(xdut.xzcdn.m) = {0.217 * vstart}
+.param zcd_start = {vstart}
+.include zcd_start.spice
 
 * Assert reset from the mode outputs
 * The flip's current peaks about 1.18 us after P_FLIP begins. The first on-time

@@ -24,11 +24,8 @@ SLIPH system bench: four vibration periods into the battery
 .param trim_n = 8
 .ic v(p) = {0.952 * vdd} v(n) = 0 v(lxf) = {0.952 * vdd}
 
-* Start each ZCD's M node near its divider level
-* The kit's xhigh_po model turns its resistance negative beyond a few hundred
-* kV, and M sits on three xhigh_po legs, so the operating point can otherwise
-* settle with M tens of kV off (82 kV in one flip run at tt).
-.nodeset v(xdut.xzcdp.m) = {0.117 * (0.952 * vdd)} v(xdut.xzcdn.m) = {0.217 * (0.952 * vdd)}
+.param zcd_start = {0.952 * vdd}
+.include zcd_start.spice
 
 .tran 1u 17.857m 0 5u
 .save v(p) v(n) v(lxf) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vlb) i(vlf) v(state0) v(state1) v(state2)
