@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests signoff test clean crossings rows
+.PHONY: all netlists ctrl layout picture logic system tests signoff test clean crossings rows cost
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -78,6 +78,11 @@ signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 test: all tests signoff
+
+# CPU time of the last sign-off run, each bench at each corner
+# The controller bench and the ZCD's layout fault run no simulator.
+cost:
+	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic fault:cs_unit_open
 
 # Every row of the last sign-off run at each corner, as a Markdown table
 rows:

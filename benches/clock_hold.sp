@@ -17,5 +17,8 @@ meas tran hold_short trig v(in) val=0.9 fall=1 targ v(out) val=0.9 fall=1
 meas tran hold_long trig v(in) val=0.9 fall=2 targ v(out) val=0.9 fall=2
 meas tran edge_fall trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1
 meas tran idle avg i(vdd) from=600n to=700n
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -49,5 +49,8 @@ let damp_off_ns = (damp_off - 1e-6) * 1e9
 let high_on_ns = (high_on - 1.09e-6) * 1e9
 let damp_on_ns = (damp_on - 1.6e-6) * 1e9
 print dead_damp_high_ns dead_high_low_ns dead_low_damp_ns high_off_ns damp_off_ns high_on_ns damp_on_ns
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -64,5 +64,8 @@ meas tran d_max max v(xlevel.d)
 meas tran e_max max v(xlevel.e)
 meas tran e_min min v(xlevel.e)
 print trip_ratio_p trip_ratio_n delay_fast_ns idle_na idle_above_na trip_charge_pc i_div_p_na d_max e_max e_min
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

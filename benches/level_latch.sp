@@ -109,5 +109,8 @@ foreach offset -1 0 1
   wrdata level_latch_end_$offset v(above) v(shp) v(sls) v(sdmp) v(state0) v(state1)
 end
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

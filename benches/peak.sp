@@ -61,5 +61,8 @@ if first_pk_s < blank_s
 end
 let i_active_na = -i_active * 1e9
 print peak_ms first_pk_ms blank_ms lag_pct i_active_na vp_peak vp_dip
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

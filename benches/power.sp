@@ -103,5 +103,8 @@ let damp_off_ns = t_damp_off*1e9
 let high_on_ns = t_high_on*1e9
 let high_off_ns = t_high_off*1e9
 print damp_on_ns damp_off_ns high_on_ns high_off_ns
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

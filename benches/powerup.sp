@@ -38,5 +38,8 @@ if second_flip_us > longest_flip_us
 end
 print p_release first_flip_us second_flip_us longest_flip_us
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

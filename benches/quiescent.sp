@@ -35,5 +35,8 @@ let ibat_na = -ibat_avg * 1e9
 let ivdd_na = -ivdd_avg * 1e9
 print power_uw ibat_na ivdd_na state_max
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

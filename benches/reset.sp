@@ -103,5 +103,8 @@ meas tran lxf_max max v(lxf) from=$&reset_on to=$&run_end
 meas tran lxf_min min v(lxf) from=$&reset_on to=$&run_end
 print node_max_v node_min_v lxb_max lxf_max lxf_min
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -158,5 +158,8 @@ print ton_ns_04 ton_ns_10 ton_first_ns_04 ton_err_pct ton_first_err_pct ton_floo
 print ton_err_pct_035 ton_err_pct_040 ton_err_pct_070 ton_err_pct_100 ton_err_pct_120
 print ton_first_err_pct_035 ton_first_err_pct_040 ton_first_err_pct_070 ton_first_err_pct_100 ton_first_err_pct_120
 print ton_done_fall_ns toff_done_fall_ns tflip_done_fall_ns idle_p_na idle_bat_na idle_vdd_na
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -55,5 +55,8 @@ let margin2_deg = 180 + phase2_deg
 let phase_margin_deg = min(margin1_deg, margin2_deg)
 let gain_crossover_hz = min(crossover1_hz, crossover2_hz)
 print margin1_deg margin2_deg phase_margin_deg gain_crossover_hz
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -94,5 +94,8 @@ let start = 1000*start_error
 echo "recovery_start_error_mv = $&start"
 echo "recovery_error_mv = $&recovery"
 echo "idle_na = $&idle"
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -47,5 +47,8 @@ let delay = 1e9*(edge - cross)
 let early = 100*(zero - edge)/half
 echo "delay_ns = $&delay"
 echo "edge_early_pct = $&early"
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end
