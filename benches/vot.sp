@@ -91,8 +91,8 @@ xoffloadf offf 0 0 vdd vdd offf_b sky130_fd_sc_hd__inv_1
 cflipf flipf 0 5f
 xfliploadf flipf 0 0 vdd vdd flipf_b sky130_fd_sc_hd__inv_1
 .save v(bat) v(ton) v(toff) v(tflip) v(offb) v(flipb) v(onb) v(ona) i(vpa) i(vna) v(onb) i(vpb) i(vnb) v(onc) i(vpc) i(vnc) v(ond) i(vpd) i(vnd) v(one) i(vpe) i(vne) v(onf) i(vpf) i(vnf) i(vbat) i(vlog) i(ibias)
-* A 2 ns step ceiling moves the off-time by 1% and the on-time by 0.3% against
-* 1 ns, as 1 ns does against 0.5 ns, and costs 0.57 of the 1 ns run.
+* A 2 ns step ceiling moves the off-time by 1.2% and the on-time by 0.2% against
+* 1 ns, about as much as 1 ns moves them against 0.5 ns, for two thirds of the CPU.
 .tran 1n 8.6u 0 2n
 
 .control
