@@ -3,89 +3,211 @@
 # The script stands in for a production tester. It rings a known LC tank
 # (47 uH, 12 nF, 6 ohm) through both detectors of one die, compares each ZC
 # edge with the tank's own current zero and picks the shared PHASE code, then
-# TRIM_P and TRIM_N, by binary search.
+# TRIM_P and TRIM_N, each from a few runs on its nearly linear bank.
 
 namespace eval trim {
     variable target 4.0
     variable nominalPhase 6
+    variable nominalTrim 8
+    variable span 4
+    variable farLimit 1.5
+    variable neighbourLimit 2
     variable amplitudes {2.0 4.8}
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
     variable latePenalty 100.0
+    variable stopTime 2.6u
 }
 
 # Search one or more codes in lockstep
 #
 # measure is a command prefix taking a dict of key -> code and returning a
 # dict of key -> value. direction is +1 when the value rises with the code.
-# Four successive-approximation steps leave the target between code and
-# code + 1, and a fifth run measures whichever of the two is still unknown.
-proc trim::search {measure keys direction target} {
+# seen holds one measured point per key, key -> {code value}, and a key
+# without one is measured at the mid code first. The banks are
+# nearly linear, so a second point span codes away toward the target gives
+# the slope, the interpolated code is measured once to confirm it, and the
+# neighbour toward the target is measured when the confirmation leaves it
+# closer.
+proc trim::search {measure keys direction target {seen {}}} {
+    variable span
+    variable farLimit
+    variable neighbourLimit
+
+    # first point at the mid code
+    set request {}
     foreach key $keys {
-        dict set code $key 0
-        dict set seen $key {}
+        if {![dict exists $seen $key]} {
+            dict set request $key 8
+        }
+    }
+    if {[dict size $request] > 0} {
+        if {[dict size $request] < [llength $keys]} {
+            error "no first point for [dict keys $request]"
+        }
+        set seen [measureInto $measure $keys $request $seen $target]
     }
 
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial {}
-        foreach key $keys {
-            dict set trial $key [expr {[dict get $code $key] + (1 << $bit)}]
-        }
-        set values [{*}$measure $trial]
-        foreach key $keys {
-            set candidate [dict get $trial $key]
-            set value [dict get $values $key]
-            dict set seen $key $candidate $value
-            if {$direction * ($value - $target) <= 0} {
-                dict set code $key $candidate
-            }
+    # second point toward the target
+    set request {}
+    foreach key $keys {
+        lassign [dict get $seen $key] code value
+        set toward [expr {($target - $value) * $direction >= 0 ? 1 : -1}]
+        dict set request $key [clampCode [expr {$code + $toward * $span}]]
+    }
+    set seen [measureInto $measure $keys $request $seen $target]
+
+    # interpolate to the target
+    set request {}
+    set slopes {}
+    set predictions {}
+    foreach key $keys {
+        checkMonotonic $key [dict get $seen $key] $direction
+        lassign [dict get $seen $key] codeA valueA codeB valueB
+        set slope [expr {double($valueB - $valueA) / ($codeB - $codeA)}]
+        dict set slopes $key $slope
+        set code [clampCode [expr {round($codeA + ($target - $valueA) / $slope)}]]
+        if {![dict exists $seen $key $code]} {
+            dict set request $key $code
+            dict set predictions $key [list $code [expr {$valueA + $slope * ($code - $codeA)}]]
         }
     }
 
-    # measure the missing neighbour
-    set extra {}
-    foreach key $keys {
-        set low [dict get $code $key]
-        foreach candidate [list $low [expr {$low + 1}]] {
-            if {$candidate <= 15 && ![dict exists $seen $key $candidate]} {
-                dict set extra $key $candidate
+    # confirm the predicted codes
+    if {[dict size $request] > 0} {
+        set seen [measureInto $measure $keys $request $seen $target]
+        dict for {key prediction} $predictions {
+            lassign $prediction code expected
+            set value [dict get $seen $key $code]
+            set slope [dict get $slopes $key]
+            if {abs($value - $expected) > $farLimit * abs($slope)} {
+                error [format "%s code %d gives %.3f, far from the %.3f predicted from %s" \
+                    $key $code $value $expected [pointList [dict get $seen $key]]]
             }
+            checkMonotonic $key [dict get $seen $key] $direction
         }
     }
-    if {[dict size $extra] > 0} {
+
+    # measure a closer neighbour rather than guess it
+    for {set round 0} {1} {incr round} {
         set request {}
         foreach key $keys {
-            if {[dict exists $extra $key]} {
-                dict set request $key [dict get $extra $key]
-            } else {
-                dict set request $key [dict get $code $key]
+            set neighbour [closerNeighbour [dict get $seen $key] [dict get $slopes $key] $direction $target]
+            if {$neighbour ne ""} {
+                dict set request $key $neighbour
             }
         }
-        set values [{*}$measure $request]
-        foreach key [dict keys $extra] {
-            dict set seen $key [dict get $extra $key] [dict get $values $key]
+        if {[dict size $request] == 0} break
+        if {$round == $neighbourLimit} {
+            error "codes still moving after $neighbourLimit neighbour runs: [dict keys $request]"
+        }
+        set seen [measureInto $measure $keys $request $seen $target]
+        foreach key [dict keys $request] {
+            checkMonotonic $key [dict get $seen $key] $direction
         }
     }
 
-    # pick the closer of the two
     set result {}
     foreach key $keys {
-        set low [dict get $code $key]
-        set best {}
-        foreach candidate [list $low [expr {$low + 1}]] {
-            if {![dict exists $seen $key $candidate]} continue
-            set error [expr {abs([dict get $seen $key $candidate] - $target)}]
-            if {$best eq {} || $error < [lindex $best 1]} {
-                set best [list $candidate $error]
-            }
-        }
-        set chosen [lindex $best 0]
+        set chosen [closest [dict get $seen $key] $target]
         if {$chosen == 0 || $chosen == 15} {
-            error "$key code saturated at $chosen"
+            error "$key gives [pointList [dict get $seen $key]], so its code saturated at $chosen"
         }
         dict set result $key [list $chosen [dict get $seen $key $chosen]]
     }
     return $result
+}
+
+proc trim::clampCode {code} {
+    expr {min(15, max(0, $code))}
+}
+
+# Run one step of a lockstep search
+#
+# Keys without a request of their own stay at their closest code, and a
+# value already measured is kept.
+proc trim::measureInto {measure keys request seen target} {
+    set full {}
+    foreach key $keys {
+        if {[dict exists $request $key]} {
+            dict set full $key [dict get $request $key]
+        } else {
+            dict set full $key [closest [dict get $seen $key] $target]
+        }
+    }
+    set values [{*}$measure $full]
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "measurement returned no value for $key"
+        }
+        set value [dict get $values $key]
+        if {![string is double -strict $value]} {
+            error "measurement returned \"$value\" for $key"
+        }
+        set code [dict get $full $key]
+        if {![dict exists $seen $key $code]} {
+            dict set seen $key $code $value
+        }
+    }
+    return $seen
+}
+
+proc trim::closest {points target} {
+    set best {}
+    dict for {code value} $points {
+        set error [expr {abs($value - $target)}]
+        if {$best eq {} || $error < [lindex $best 1]} {
+            set best [list $code $error]
+        }
+    }
+    lindex $best 0
+}
+
+# Neighbour toward the target that the slope puts closer, if not measured
+#
+# The slope is the secant to the nearest measured code beyond the closest
+# one, where there is one, because the banks bend a little.
+proc trim::closerNeighbour {points slope direction target} {
+    set code [closest $points $target]
+    set miss [expr {[dict get $points $code] - $target}]
+    set step [expr {$miss * $direction < 0 ? 1 : -1}]
+    set beyond {}
+    foreach other [dict keys $points] {
+        if {($other - $code) * $step > 0 && ($beyond eq {} || abs($other - $code) < abs($beyond - $code))} {
+            set beyond $other
+        }
+    }
+    if {$beyond ne {}} {
+        set slope [expr {([dict get $points $beyond] - [dict get $points $code]) / double($beyond - $code)}]
+    }
+    if {abs($miss) <= abs($slope) / 2.0} {
+        return ""
+    }
+    set neighbour [expr {$code + $step}]
+    if {$neighbour < 0 || $neighbour > 15 || [dict exists $points $neighbour]} {
+        return ""
+    }
+    return $neighbour
+}
+
+proc trim::checkMonotonic {key points direction} {
+    set codes [lsort -integer [dict keys $points]]
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set lowValue [dict get $points $low]
+        set highValue [dict get $points $high]
+        if {$direction * ($highValue - $lowValue) <= 0} {
+            error [format "%s bank not monotonic: code %d gives %.3f and code %d gives %.3f" \
+                $key $low $lowValue $high $highValue]
+        }
+    }
+}
+
+proc trim::pointList {points} {
+    set parts {}
+    foreach code [lsort -integer [dict keys $points]] {
+        lappend parts [format "code %d %.3f" $code [dict get $points $code]]
+    }
+    join $parts ", "
 }
 
 # Worst edge error of a set of rings
@@ -141,13 +263,17 @@ proc trim::parseRings {text} {
 }
 
 # Write one tester deck
+#
+# The rings share one load of the circuit: each ring sets its preset and
+# enable sources with alter, which needs no reset, so the netlist is parsed
+# once and a mismatch sample keeps its draw in every ring.
 proc trim::deck {path header netlist vlogic phase trimP trimN} {
     variable amplitudes
+    variable stopTime
     set lines [list "* ZCD trim tester ring" \
         ".include $header" ".include $netlist" "" \
         "* tester supplies and codes" \
-        ".param logic=$vlogic ap=0 an=0 enp=0 enn=0" \
-        "VVDD vdd 0 {logic}" "IBIAS vdd vbn 50n" "XBIAS vbn 0 sliph_bias"]
+        "VVDD vdd 0 $vlogic" "IBIAS vdd vbn 50n" "XBIAS vbn 0 sliph_bias"]
     foreach {prefix code} [list ph $phase trp $trimP trn $trimN] {
         for {set bit 0} {$bit < 4} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $vlogic : 0}]
@@ -155,9 +281,9 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
                 "R${prefix}$bit ${prefix}${bit}_source ${prefix}$bit 1k"
         }
     }
-    lappend lines "VENP enp_source 0 PWL(0 0 100n 0 101n {enp*logic})" \
+    lappend lines "VENP enp_source 0 PWL(0 0 100n 0 101n 0)" \
         "RENP enp_source enp 1k" \
-        "VENN enn_source 0 PWL(0 0 100n 0 101n {enn*logic})" \
+        "VENN enn_source 0 PWL(0 0 100n 0 101n 0)" \
         "RENN enn_source enn 1k" "" \
         "* tester tank and switches" \
         "* The tester's own switches are ideal. They preset CP, open at 81 ns, and" \
@@ -165,8 +291,8 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
         ".model tester sw vt=0.9 vh=0.1 ron=0.01 roff=1e10" \
         "VPRESETCONTROL preset_control 0 PWL(0 1.8 80n 1.8 82n 0)" \
         "VRINGCONTROL ring_control 0 PWL(0 0 100n 0 102n 1.8)" \
-        "VSETP set_p 0 {ap}" "RSETP set_p preset_p 1" "SSETP preset_p p preset_control 0 tester" \
-        "VSETN set_n 0 {an}" "RSETN set_n preset_n 1" "SSETN preset_n n preset_control 0 tester" \
+        "VSETP set_p 0 0" "RSETP set_p preset_p 1" "SSETP preset_p p preset_control 0 tester" \
+        "VSETN set_n 0 0" "RSETN set_n preset_n 1" "SSETN preset_n n preset_control 0 tester" \
         "CP p n 12n" "LF p lf 47u" "RLOOP lf probe 6" "VPROBE probe lxf 0" \
         "SRING lxf n ring_control 0 tester" \
         "XGROUND p n 0 sliph_gnd_pair" "" \
@@ -185,16 +311,17 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
         foreach detector {zcp zcn} {
             incr index
             if {$detector eq "zcp"} {
-                set params "ap=$amplitude an=0 enp=1 enn=0"
+                set levels [list $amplitude 0 $vlogic 0]
                 set edge fall
             } else {
-                set params "ap=0 an=$amplitude enp=0 enn=1"
+                set levels [list 0 $amplitude 0 $vlogic]
                 set edge rise
             }
-            foreach param $params {
-                lappend lines "alterparam $param"
-            }
-            lappend lines "reset" "tran 5n 2.9u" \
+            lassign $levels setP setN enableP enableN
+            lappend lines "alter vsetp $setP" "alter vsetn $setN" \
+                "alter @venp\[pwl\] = \[ 0 0 100n 0 101n $enableP \]" \
+                "alter @venn\[pwl\] = \[ 0 0 100n 0 101n $enableN \]" \
+                "tran 5n $stopTime" \
                 "meas tran zero$index when i(vprobe)=0 $edge=1" \
                 "meas tran edge$index when v($detector)=[expr {$vlogic / 2.0}] rise=1" \
                 "let early$index = 100*(zero$index - edge$index)/$trim::halfPeriod" \
@@ -243,9 +370,10 @@ proc trim::ringSummary {rings} {
 proc trim::measurePhase {simulator request} {
     variable amplitudes
     variable detectors
+    variable nominalTrim
     variable phaseRings
     set phase [dict get $request phase]
-    set rings [{*}$simulator $phase 8 8]
+    set rings [{*}$simulator $phase $nominalTrim $nominalTrim]
     dict set phaseRings $phase $rings
     set sum 0.0
     foreach detector $detectors {
@@ -258,20 +386,26 @@ proc trim::measurePhase {simulator request} {
 
 # TRIM step: each detector's edge advance averaged over both amplitudes
 proc trim::measureTrim {simulator phase request} {
-    variable amplitudes
     variable trimRings
     set rings [{*}$simulator $phase [dict get $request zcp] [dict get $request zcn]]
     set result {}
     dict for {detector code} $request {
         set values [dict get $rings $detector]
-        dict set trimRings $detector $code $values
-        set sum 0.0
-        foreach amplitude $amplitudes {
-            set sum [expr {$sum + [dict get $values $amplitude]}]
+        if {![dict exists $trimRings $detector $code]} {
+            dict set trimRings $detector $code $values
         }
-        dict set result $detector [expr {$sum / [llength $amplitudes]}]
+        dict set result $detector [amplitudeMean $values]
     }
     return $result
+}
+
+proc trim::amplitudeMean {byAmplitude} {
+    variable amplitudes
+    set sum 0.0
+    foreach amplitude $amplitudes {
+        set sum [expr {$sum + [dict get $byAmplitude $amplitude]}]
+    }
+    expr {$sum / [llength $amplitudes]}
 }
 
 proc trim::allEarly {rings} {
@@ -287,26 +421,33 @@ proc trim::allEarly {rings} {
 # Whole procedure on a simulator command
 proc trim::run {simulator} {
     variable target
+    variable nominalPhase
+    variable nominalTrim
+    variable detectors
     variable phaseRings {}
     variable trimRings {}
 
-    # pick PHASE, higher codes give later edges
-    puts "trim: searching PHASE"
-    set phaseResult [search [list trim::measurePhase $simulator] {phase} -1 $target]
-    set phase [lindex [dict get $phaseResult phase] 0]
-
     # judge the untrimmed die at the design's PHASE and the mid TRIM code
-    variable nominalPhase
-    if {![dict exists $phaseRings $nominalPhase]} {
-        dict set phaseRings $nominalPhase [{*}$simulator $nominalPhase 8 8]
-    }
+    puts "trim: searching PHASE"
+    set first [measurePhase $simulator [dict create phase $nominalPhase]]
     set untrimmed [worst [allEarly [dict get $phaseRings $nominalPhase]]]
 
-    # pick TRIM for both detectors, higher codes give earlier edges
+    # pick PHASE, higher codes give later edges
+    set seen [dict create phase [list $nominalPhase [dict get $first phase]]]
+    set phaseResult [search [list trim::measurePhase $simulator] {phase} -1 $target $seen]
+    set phase [lindex [dict get $phaseResult phase] 0]
+
+    # pick TRIM for both detectors from the chosen PHASE's run, higher codes give earlier edges
     puts "trim: searching TRIM_P and TRIM_N at PHASE $phase"
-    set trimResult [search [list trim::measureTrim $simulator $phase] {zcp zcn} 1 $target]
+    set seen {}
+    foreach detector $detectors {
+        set values [dict get $phaseRings $phase $detector]
+        dict set trimRings $detector $nominalTrim $values
+        dict set seen $detector [list $nominalTrim [amplitudeMean $values]]
+    }
+    set trimResult [search [list trim::measureTrim $simulator $phase] $detectors 1 $target $seen]
     set trimmed {}
-    foreach detector {zcp zcn} {
+    foreach detector $detectors {
         set code [lindex [dict get $trimResult $detector] 0]
         dict set trimmed $detector [dict get $trimRings $detector $code]
     }

@@ -42,12 +42,12 @@ test search-falling {falling value, best code 7 as for PHASE} -body {
 } -result {phase 7}
 
 test search-lockstep {two detectors with different answers share the runs} -body {
-    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); both
-    # neighbours are measured by the fourth run, so no fifth run is made
+    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); the mid
+    # code, one code each side and one confirmation serve both
     set ::calls 0
     set codes [codesOf [trim::search [list fakeLine {zcp {1.4 0.5} zcn {-1.45 0.5}} ::calls] {zcp zcn} 1 4.0]]
     list $codes $::calls
-} -result {{zcp 5 zcn 11} 4}
+} -result {{zcp 5 zcn 11} 3}
 
 test search-upper-neighbour {picks code + 1 when it is closer} -body {
     # values 3.0 at code 6 and 4.2 at code 7: the target lies nearer code 7
@@ -100,6 +100,87 @@ test saturated-low {target below code 0} -body {
     trim::search [list fakeLine {zcp {4.6 0.5}} ::calls] {zcp} 1 4.0
 } -returnCodes error -match glob -result {*saturated at 0}
 
+# Interpolating search on known banks
+#
+# Each key is a line offset + slope * code with some codes replaced, and
+# every request is logged, so a wrong slope or sign shows in the codes run.
+proc fakeBank {banks request} {
+    lappend ::requests $request
+    set result {}
+    dict for {key code} $request {
+        lassign [dict get $banks $key] offset slope replaced
+        if {[dict exists $replaced $code]} {
+            dict set result $key [dict get $replaced $code]
+        } else {
+            dict set result $key [expr {$offset + $slope * $code}]
+        }
+    }
+    return $result
+}
+
+test linear-rising {a rising bank is interpolated, confirmed once and kept} -body {
+    # 4 + 0.8 * (code - 10.3): 8, then 12, then the predicted 10
+    set ::requests {}
+    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8}}] {zcp} 1 4.0]]
+    list $codes $::requests
+} -result {{zcp 10} {{zcp 8} {zcp 12} {zcp 10}}}
+
+test linear-falling {a falling bank from a given first point} -body {
+    # 4 - 1.6 * (code - 8.7): 2.4 seen at 6 gives 10 next, then 9
+    set ::requests {}
+    set result [trim::search [list fakeBank {phase {17.92 -1.6}}] {phase} -1 4.0 {phase {6 8.32}}]
+    list [codesOf $result] $::requests
+} -result {{phase 9} {{phase 10} {phase 9}}}
+
+test linear-neighbour {a confirmation that leaves the neighbour closer measures it} -body {
+    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 4.1
+    set ::requests {}
+    set codes [codesOf [trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 4.1}}}] {zcp} 1 4.0]]
+    list $codes $::requests
+} -result {{zcp 11} {{zcp 8} {zcp 12} {zcp 10} {zcp 11}}}
+
+test linear-lockstep {a key that is done stays at its code while the other is confirmed} -body {
+    # zcn is predicted at 12, already measured, so only zcp needs a confirmation
+    set ::requests {}
+    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8} zcn {-0.8 0.4}}] {zcp zcn} 1 4.0]]
+    list $codes $::requests
+} -result {{zcp 10 zcn 12} {{zcp 8 zcn 8} {zcp 12 zcn 12} {zcp 10 zcn 12}}}
+
+test bank-wrong-sign {a bank that moves against its direction fails} -body {
+    trim::search [list fakeBank {zcp {6.0 -0.3}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp bank not monotonic: code 8 gives 3.600 and code 12 gives 2.400}
+
+test bank-flat {a bank that does not move fails} -body {
+    trim::search [list fakeBank {zcp {3.0 0.0}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp bank not monotonic: code 8 gives 3.000 and code 12 gives 3.000}
+
+test bank-not-monotonic {a neighbour below the confirmed code fails} -body {
+    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 3.5
+    trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 3.5}}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 3.500}
+
+test bank-top-reversed {code 15 earlier than code 14 fails, as seen at slow_fast_rc} -body {
+    # PHASE falls 1.0 a code, 14 reads 4.8 and leaves 15 to try, which reads 5.0
+    trim::search [list fakeBank {phase {18.2 -1.0 {14 4.8 15 5.0}}}] {phase} -1 4.0 {phase {6 12.2}}
+} -returnCodes error -result {phase bank not monotonic: code 14 gives 4.800 and code 15 gives 5.000}
+
+test bank-beyond-15 {a target past code 15 fails, as seen at fast_low} -body {
+    trim::search [list fakeBank {phase {23.5 -1.3}}] {phase} -1 4.0 {phase {6 15.7}}
+} -returnCodes error -result {phase gives code 6 15.700, code 10 10.500, code 15 4.000, so its code saturated at 15}
+
+test confirmation-far {a confirmation far from the prediction fails} -body {
+    # line through 2.8 at 8 and 4.8 at 12 predicts 3.8 at code 10, which reads 4.7
+    trim::search [list fakeBank {zcp {-1.2 0.5 {10 4.7}}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp code 10 gives 4.700, far from the 3.800 predicted from code 8 2.800, code 10 4.700, code 12 4.800}
+
+test result-garbled {a value that is not a number fails} -body {
+    trim::search [list fakeBank {zcp {-1.2 0.5 {12 nan?}}}] {zcp} 1 4.0
+} -returnCodes error -result {measurement returned "nan?" for zcp}
+
+test result-missing {a key missing from a measurement fails} -body {
+    trim::search {apply {{request} {dict create zcp 3.0}}} {zcp zcn} 1 4.0
+} -returnCodes error -result {measurement returned no value for zcn}
+
 # Simulator output
 set goodOutput "ring zcp 2.0 early = 3.5\nring zcn 2.0 early = 3.7\nring zcp 4.8 early = 4.1\nring zcn 4.8 early = 4.2\n"
 
@@ -118,6 +199,25 @@ test parse-garbled {a ring with no number} -body {
 test parse-empty {no output at all} -body {
     trim::parseRings ""
 } -returnCodes error -match glob -result {*no result*}
+
+# Tester deck
+test deck-one-load {four rings in one load of the circuit, set by alter} -body {
+    set path [file join [temporaryDirectory] trim_deck.sp]
+    trim::deck $path /cases/header.spice /cases/cells.spice 1.8 6 8 8
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    file delete $path
+    list [llength [lsearch -all -regexp $lines {^(reset|alterparam)}]] \
+        [lsearch -all -inline -regexp $lines {^tran}] \
+        [lsearch -all -inline -regexp $lines {^alter vset}] \
+        [lsearch -inline -regexp $lines {^alter @venn.* 1.8 \]$}]
+} -result {0 {{tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u}} {{alter vsetp 2.0} {alter vsetn 0} {alter vsetp 0} {alter vsetn 2.0} {alter vsetp 4.8} {alter vsetn 0} {alter vsetp 0} {alter vsetn 4.8}} {alter @venn[pwl] = [ 0 0 100n 0 101n 1.8 ]}}
+
+test parse-no-edge {a ring whose edge fell after the end of the ring} -body {
+    # ngspice prints the line with nothing after the equals sign
+    trim::parseRings [string map {"= 4.1" "= "} $goodOutput]
+} -returnCodes error -result {simulator output has no result for zcp at 4.8 V}
 
 # Whole procedure on a fake simulator
 proc fakeSimulator {phase trimP trimN} {
@@ -138,19 +238,30 @@ test run-known {PHASE then both trims found} -body {
         [format %.2f [dict get $result error]] [format %.2f [dict get $result untrimmed]]
 } -result {7 9 6 4.32 7.42}
 
+proc loggedSimulator {phase trimP trimN} {
+    lappend ::runsMade [list $phase $trimP $trimN]
+    fakeSimulator $phase $trimP $trimN
+}
+
+test run-sequence {five runs: PHASE 6, 10 and 7, then TRIM 12/4 and 9/6} -body {
+    set ::runsMade {}
+    trim::run loggedSimulator
+    set ::runsMade
+} -result {{6 8 8} {10 8 8} {7 8 8} {7 12 4} {7 9 6}}
+
 # The same die with RS low by a fifth, so PHASE settles near 13
 proc fastSimulator {phase trimP trimN} {
     lappend ::phasesRun $phase
     fakeSimulator [expr {$phase - 6}] $trimP $trimN
 }
 
-test run-untrimmed-extra {the untrimmed die is measured at PHASE 6 when the search skips it} -body {
+test run-untrimmed-extra {the untrimmed die is measured at PHASE 6 far from the chosen code} -body {
     set ::phasesRun {}
     set result [trim::run fastSimulator]
     # PHASE 6 acts as code 0 of the fake, edges 10.5% early, zcn 2.4 trim steps early
     list [dict get $result phase] [lsearch -all $::phasesRun 6] \
         [format %.2f [dict get $result untrimmed]]
-} -result {13 4 16.42}
+} -result {13 0 16.42}
 
 test run-garbled {a garbled run stops the procedure} -body {
     trim::run {apply {{phase trimP trimN} {trim::parseRings "ring zcp 2.0 early = ?"}}}
