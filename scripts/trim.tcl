@@ -27,8 +27,7 @@ namespace eval trim {
 # without one is measured at the mid code first. The banks are
 # nearly linear, so a second point span codes away toward the target gives
 # the slope, the interpolated code is measured once to confirm it, and the
-# neighbour toward the target is measured when the confirmation leaves it
-# closer.
+# neighbour on the target's side is measured unless it is known already.
 proc trim::search {measure keys direction target {seen {}}} {
     variable span
     variable farLimit
@@ -88,11 +87,11 @@ proc trim::search {measure keys direction target {seen {}}} {
         }
     }
 
-    # measure a closer neighbour rather than guess it
+    # bracket the target with the neighbour
     for {set round 0} {1} {incr round} {
         set request {}
         foreach key $keys {
-            set neighbour [closerNeighbour [dict get $seen $key] [dict get $slopes $key] $direction $target]
+            set neighbour [openNeighbour [dict get $seen $key] $direction $target]
             if {$neighbour ne ""} {
                 dict set request $key $neighbour
             }
@@ -163,27 +162,17 @@ proc trim::closest {points target} {
     lindex $best 0
 }
 
-# Neighbour toward the target that the slope puts closer, if not measured
+# Unmeasured neighbour on the target's side of the closest code
 #
-# The slope is the secant to the nearest measured code beyond the closest
-# one, where there is one, because the banks bend a little.
-proc trim::closerNeighbour {points slope direction target} {
+# The banks step unevenly from code to code, so the slope cannot tell that a
+# neighbour is farther. The target must lie between two measured codes.
+proc trim::openNeighbour {points direction target} {
     set code [closest $points $target]
     set miss [expr {[dict get $points $code] - $target}]
-    set step [expr {$miss * $direction < 0 ? 1 : -1}]
-    set beyond {}
-    foreach other [dict keys $points] {
-        if {($other - $code) * $step > 0 && ($beyond eq {} || abs($other - $code) < abs($beyond - $code))} {
-            set beyond $other
-        }
-    }
-    if {$beyond ne {}} {
-        set slope [expr {([dict get $points $beyond] - [dict get $points $code]) / double($beyond - $code)}]
-    }
-    if {abs($miss) <= abs($slope) / 2.0} {
+    if {$miss == 0} {
         return ""
     }
-    set neighbour [expr {$code + $step}]
+    set neighbour [expr {$code + ($miss * $direction < 0 ? 1 : -1)}]
     if {$neighbour < 0 || $neighbour > 15 || [dict exists $points $neighbour]} {
         return ""
     }

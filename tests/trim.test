@@ -42,12 +42,12 @@ test search-falling {falling value, best code 7 as for PHASE} -body {
 } -result {phase 7}
 
 test search-lockstep {two detectors with different answers share the runs} -body {
-    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); the mid
-    # code, one code each side and one confirmation serve both
+    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); both
+    # neighbours are measured by the fourth run, so no fifth run is made
     set ::calls 0
     set codes [codesOf [trim::search [list fakeLine {zcp {1.4 0.5} zcn {-1.45 0.5}} ::calls] {zcp zcn} 1 4.0]]
     list $codes $::calls
-} -result {{zcp 5 zcn 11} 3}
+} -result {{zcp 5 zcn 11} 4}
 
 test search-upper-neighbour {picks code + 1 when it is closer} -body {
     # values 3.0 at code 6 and 4.2 at code 7: the target lies nearer code 7
@@ -118,19 +118,19 @@ proc fakeBank {banks request} {
     return $result
 }
 
-test linear-rising {a rising bank is interpolated, confirmed once and kept} -body {
-    # 4 + 0.8 * (code - 10.3): 8, then 12, then the predicted 10
+test linear-rising {a rising bank is interpolated, confirmed and bracketed} -body {
+    # 4 + 0.8 * (code - 10.3): 8, then 12, then the predicted 10 and its neighbour 11
     set ::requests {}
     set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8}}] {zcp} 1 4.0]]
     list $codes $::requests
-} -result {{zcp 10} {{zcp 8} {zcp 12} {zcp 10}}}
+} -result {{zcp 10} {{zcp 8} {zcp 12} {zcp 10} {zcp 11}}}
 
 test linear-falling {a falling bank from a given first point} -body {
-    # 4 - 1.6 * (code - 8.7): 2.4 seen at 6 gives 10 next, then 9
+    # 4 - 1.6 * (code - 8.7): 8.32 seen at 6 gives 10 next, then 9 and 8
     set ::requests {}
     set result [trim::search [list fakeBank {phase {17.92 -1.6}}] {phase} -1 4.0 {phase {6 8.32}}]
     list [codesOf $result] $::requests
-} -result {{phase 9} {{phase 10} {phase 9}}}
+} -result {{phase 9} {{phase 10} {phase 9} {phase 8}}}
 
 test linear-neighbour {a confirmation that leaves the neighbour closer measures it} -body {
     # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 4.1
@@ -140,11 +140,11 @@ test linear-neighbour {a confirmation that leaves the neighbour closer measures 
 } -result {{zcp 11} {{zcp 8} {zcp 12} {zcp 10} {zcp 11}}}
 
 test linear-lockstep {a key that is done stays at its code while the other is confirmed} -body {
-    # zcn is predicted at 12, already measured, so only zcp needs a confirmation
+    # zcn is predicted at 12, already measured, so it waits while zcp is confirmed
     set ::requests {}
-    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8} zcn {-0.8 0.4}}] {zcp zcn} 1 4.0]]
+    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8} zcn {-0.72 0.4}}] {zcp zcn} 1 4.0]]
     list $codes $::requests
-} -result {{zcp 10 zcn 12} {{zcp 8 zcn 8} {zcp 12 zcn 12} {zcp 10 zcn 12}}}
+} -result {{zcp 10 zcn 12} {{zcp 8 zcn 8} {zcp 12 zcn 12} {zcp 10 zcn 12} {zcp 11 zcn 11}}}
 
 test bank-wrong-sign {a bank that moves against its direction fails} -body {
     trim::search [list fakeBank {zcp {6.0 -0.3}}] {zcp} 1 4.0
@@ -243,11 +243,11 @@ proc loggedSimulator {phase trimP trimN} {
     fakeSimulator $phase $trimP $trimN
 }
 
-test run-sequence {five runs: PHASE 6, 10 and 7, then TRIM 12/4 and 9/6} -body {
+test run-sequence {PHASE 6, 10 and 7 meet the target, TRIM takes 12/4, 9/6 and 10/5} -body {
     set ::runsMade {}
     trim::run loggedSimulator
     set ::runsMade
-} -result {{6 8 8} {10 8 8} {7 8 8} {7 12 4} {7 9 6}}
+} -result {{6 8 8} {10 8 8} {7 8 8} {7 12 4} {7 9 6} {7 10 5}}
 
 # The same die with RS low by a fifth, so PHASE settles near 13
 proc fastSimulator {phase trimP trimN} {
