@@ -12,6 +12,7 @@ namespace eval trim {
     variable span 4
     variable farLimit 1.5
     variable neighbourLimit 2
+    variable flatLimit 0.05
     variable amplitudes {2.0 4.8}
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
@@ -24,10 +25,10 @@ namespace eval trim {
 # measure is a command prefix taking a dict of key -> code and returning a
 # dict of key -> value. direction is +1 when the value rises with the code.
 # seen holds one measured point per key, key -> {code value}, and a key
-# without one is measured at the mid code first. The banks are
-# nearly linear, so a second point span codes away toward the target gives
-# the slope, the interpolated code is measured once to confirm it, and the
-# neighbour on the target's side is measured unless it is known already.
+# without one is measured at the mid code first. A second point span codes
+# toward the target gives the bank's mean slope, the interpolated code is
+# measured to confirm it, and the neighbour on the target's side is measured
+# unless it is known already.
 proc trim::search {measure keys direction target {seen {}}} {
     variable span
     variable farLimit
@@ -64,6 +65,10 @@ proc trim::search {measure keys direction target {seen {}}} {
         checkMonotonic $key [dict get $seen $key] $direction
         lassign [dict get $seen $key] codeA valueA codeB valueB
         set slope [expr {double($valueB - $valueA) / ($codeB - $codeA)}]
+        if {$slope * $direction <= 0} {
+            error [format "%s bank does not move: code %d gives %.3f and code %d gives %.3f" \
+                $key $codeA $valueA $codeB $valueB]
+        }
         dict set slopes $key $slope
         set code [clampCode [expr {round($codeA + ($target - $valueA) / $slope)}]]
         if {![dict exists $seen $key $code]} {
@@ -179,12 +184,17 @@ proc trim::openNeighbour {points direction target} {
     return $neighbour
 }
 
+# Fail on a step against the bank's direction
+#
+# A step within flatLimit counts as flat, because PH0 moves the extracted
+# ZCD's edge by less than 0.01% at tt, so codes 6 and 7 ring alike.
 proc trim::checkMonotonic {key points direction} {
+    variable flatLimit
     set codes [lsort -integer [dict keys $points]]
     foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
         set lowValue [dict get $points $low]
         set highValue [dict get $points $high]
-        if {$direction * ($highValue - $lowValue) <= 0} {
+        if {$direction * ($highValue - $lowValue) < -$flatLimit} {
             error [format "%s bank not monotonic: code %d gives %.3f and code %d gives %.3f" \
                 $key $low $lowValue $high $highValue]
         }

@@ -99,6 +99,7 @@ proc trimmed::main {deck} {
     dict set trim::environment header $testerHeader
     puts "trimmed: trimming at $trimmed::trimTemperature C"
     set codes [trim::run trim::simulate]
+    puts "trimmed: $trim::runs tester runs"
     puts [format "trim_phase_code = %d" [dict get $codes phase]]
     puts [format "trim_p_code = %d" [dict get $codes trimP]]
     puts [format "trim_n_code = %d" [dict get $codes trimN]]

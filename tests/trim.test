@@ -152,12 +152,19 @@ test bank-wrong-sign {a bank that moves against its direction fails} -body {
 
 test bank-flat {a bank that does not move fails} -body {
     trim::search [list fakeBank {zcp {3.0 0.0}}] {zcp} 1 4.0
-} -returnCodes error -result {zcp bank not monotonic: code 8 gives 3.000 and code 12 gives 3.000}
+} -returnCodes error -result {zcp bank does not move: code 8 gives 3.000 and code 12 gives 3.000}
 
 test bank-not-monotonic {a neighbour below the confirmed code fails} -body {
     # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 3.5
     trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 3.5}}}] {zcp} 1 4.0
 } -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 3.500}
+
+test bank-flat-pair {two codes that ring alike, as PHASE 6 and 7 at tt, pass} -body {
+    # falling 1.8 a code, but code 7 reads as code 6
+    set ::requests {}
+    set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.54}}}] {phase} -1 4.0 {phase {6 4.54}}]
+    list [codesOf $result] $::requests
+} -result {{phase 6} {{phase 10} {phase 7}}}
 
 test bank-top-reversed {code 15 earlier than code 14 fails, as seen at slow_fast_rc} -body {
     # PHASE falls 1.0 a code, 14 reads 4.8 and leaves 15 to try, which reads 5.0
