@@ -11,8 +11,9 @@ namespace eval trim {
     variable nominalTrim 8
     variable span 4
     variable farLimit 1.5
-    variable neighbourLimit 2
+    variable neighbourLimit 4
     variable flatLimit 0.05
+    variable reversalLimit 1.0
     variable amplitudes {2.0 4.8}
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
@@ -33,6 +34,7 @@ proc trim::search {measure keys direction target {seen {}}} {
     variable span
     variable farLimit
     variable neighbourLimit
+    variable reversed {}
 
     # first point at the mid code
     set request {}
@@ -92,13 +94,13 @@ proc trim::search {measure keys direction target {seen {}}} {
         }
     }
 
-    # bracket the target with the neighbour
+    # bracket the target, and close in on a reversed step
     for {set round 0} {1} {incr round} {
         set request {}
         foreach key $keys {
-            set neighbour [openNeighbour [dict get $seen $key] $direction $target]
-            if {$neighbour ne ""} {
-                dict set request $key $neighbour
+            set next [nextCode $key [dict get $seen $key] $direction $target]
+            if {$next ne ""} {
+                dict set request $key $next
             }
         }
         if {[dict size $request] == 0} break
@@ -113,11 +115,15 @@ proc trim::search {measure keys direction target {seen {}}} {
 
     set result {}
     foreach key $keys {
-        set chosen [closest [dict get $seen $key] $target]
+        set points [dict get $seen $key]
+        set chosen [closest $points $target]
         if {$chosen == 0 || $chosen == 15} {
-            error "$key gives [pointList [dict get $seen $key]], so its code saturated at $chosen"
+            error "$key gives [pointList $points], so its code saturated at $chosen"
         }
-        dict set result $key [list $chosen [dict get $seen $key $chosen]]
+        if {[bracketCode $points $chosen $direction $target] eq ""} {
+            error "$key cannot reach the target: [pointList $points]"
+        }
+        dict set result $key [list $chosen [dict get $points $chosen]]
     }
     return $result
 }
@@ -167,37 +173,82 @@ proc trim::closest {points target} {
     lindex $best 0
 }
 
-# Unmeasured neighbour on the target's side of the closest code
+# Walk from a code toward the target over measured codes
 #
-# The banks step unevenly from code to code, so the slope cannot tell that a
-# neighbour is farther. The target must lie between two measured codes.
-proc trim::openNeighbour {points direction target} {
-    set code [closest $points $target]
+# Returns {bracket code} when a measured code on the far side of the target
+# is reached, {open code} at the first unmeasured code, or {} at the end of
+# the bank. A reversed PH0 step can leave a measured code on the near side
+# between the two.
+proc trim::walk {points code direction target} {
     set miss [expr {[dict get $points $code] - $target}]
     if {$miss == 0} {
-        return ""
+        return [list bracket $code]
     }
-    set neighbour [expr {$code + ($miss * $direction < 0 ? 1 : -1)}]
-    if {$neighbour < 0 || $neighbour > 15 || [dict exists $points $neighbour]} {
-        return ""
+    set step [expr {$miss * $direction < 0 ? 1 : -1}]
+    for {set next [expr {$code + $step}]} {$next >= 0 && $next <= 15} {incr next $step} {
+        if {![dict exists $points $next]} {
+            return [list open $next]
+        }
+        if {([dict get $points $next] - $target) * $miss <= 0} {
+            return [list bracket $next]
+        }
     }
-    return $neighbour
+    return {}
+}
+
+proc trim::bracketCode {points code direction target} {
+    lassign [walk $points $code $direction $target] kind next
+    expr {$kind eq "bracket" ? $next : ""}
+}
+
+# Next code to measure, or nothing once the choice is settled
+#
+# The target must lie between the closest code and a measured code beyond
+# it. After a reversed step both neighbours of the closest code are measured
+# too, because the code behind it can then be the closer one.
+proc trim::nextCode {key points direction target} {
+    variable reversed
+    set code [closest $points $target]
+    lassign [walk $points $code $direction $target] kind next
+    if {$kind eq "open"} {
+        return $next
+    }
+    if {$kind eq "bracket" && [dict exists $reversed $key]} {
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour >= 0 && $neighbour <= 15 && ![dict exists $points $neighbour]} {
+                return $neighbour
+            }
+        }
+    }
+    return ""
 }
 
 # Fail on a step against the bank's direction
 #
 # A step within flatLimit counts as flat, because PH0 moves the extracted
-# ZCD's edge by less than 0.01% at tt, so codes 6 and 7 ring alike.
+# ZCD's edge by less than 0.01% at tt, so codes 6 and 7 ring alike. At ff
+# PH0 moves it the wrong way by about 0.45%, so a reversed step of one code
+# up to reversalLimit is reported and passes, and the search then measures
+# around the chosen code. Any other step against the bank fails.
 proc trim::checkMonotonic {key points direction} {
     variable flatLimit
+    variable reversalLimit
+    variable reversed
     set codes [lsort -integer [dict keys $points]]
     foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
         set lowValue [dict get $points $low]
         set highValue [dict get $points $high]
-        if {$direction * ($highValue - $lowValue) < -$flatLimit} {
-            error [format "%s bank not monotonic: code %d gives %.3f and code %d gives %.3f" \
-                $key $low $lowValue $high $highValue]
+        set against [expr {-$direction * ($highValue - $lowValue)}]
+        if {$against <= $flatLimit} continue
+        if {$high - $low == 1 && $against <= $reversalLimit} {
+            if {![dict exists $reversed $key $low]} {
+                puts [format "trim: %s code %d to %d steps %.3f%% against the bank" $key $low $high $against]
+                dict set reversed $key $low $against
+            }
+            continue
         }
+        error [format "%s bank not monotonic: code %d gives %.3f and code %d gives %.3f" \
+            $key $low $lowValue $high $highValue]
     }
 }
 

@@ -154,22 +154,30 @@ test bank-flat {a bank that does not move fails} -body {
     trim::search [list fakeBank {zcp {3.0 0.0}}] {zcp} 1 4.0
 } -returnCodes error -result {zcp bank does not move: code 8 gives 3.000 and code 12 gives 3.000}
 
-test bank-not-monotonic {a neighbour below the confirmed code fails} -body {
-    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 3.5
-    trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 3.5}}}] {zcp} 1 4.0
-} -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 3.500}
+test bank-not-monotonic {a neighbour far below the confirmed code fails} -body {
+    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 2.4
+    trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 2.4}}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 2.400}
 
 test bank-flat-pair {two codes that ring alike, as PHASE 6 and 7 at tt, pass} -body {
     # falling 1.8 a code, but code 7 reads as code 6
     set ::requests {}
     set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.54}}}] {phase} -1 4.0 {phase {6 4.54}}]
     list [codesOf $result] $::requests
-} -result {{phase 6} {{phase 10} {phase 7}}}
+} -result {{phase 6} {{phase 10} {phase 7} {phase 8}}}
 
 test bank-top-reversed {code 15 earlier than code 14 fails, as seen at slow_fast_rc} -body {
     # PHASE falls 1.0 a code, 14 reads 4.8 and leaves 15 to try, which reads 5.0
     trim::search [list fakeBank {phase {18.2 -1.0 {14 4.8 15 5.0}}}] {phase} -1 4.0 {phase {6 12.2}}
-} -returnCodes error -result {phase bank not monotonic: code 14 gives 4.800 and code 15 gives 5.000}
+} -returnCodes error -result {phase cannot reach the target: code 6 12.200, code 10 8.200, code 14 4.800, code 15 5.000}
+
+test bank-ph0-reversed {odd codes 0.45 earlier than the even code below, as at ff} -body {
+    # the closest code is 13, behind 12, so both neighbours are measured
+    set ::requests {}
+    set bank {phase {24.0 -1.8 {11 6.45 13 2.85}}}
+    set result [trim::search [list fakeBank $bank] {phase} -1 4.0 {phase {6 13.2}}]
+    list [codesOf $result] $::requests
+} -result {{phase 13} {{phase 10} {phase 11} {phase 12} {phase 13} {phase 14}}}
 
 test bank-beyond-15 {a target past code 15 fails, as seen at fast_low} -body {
     trim::search [list fakeBank {phase {23.5 -1.3}}] {phase} -1 4.0 {phase {6 15.7}}
