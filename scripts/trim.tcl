@@ -116,7 +116,7 @@ proc trim::search {measure keys direction target {seen {}}} {
     set result {}
     foreach key $keys {
         set points [dict get $seen $key]
-        set chosen [closest $points $target]
+        set chosen [closest $points $target $direction]
         if {$chosen == 0 || $chosen == 15} {
             error "$key gives [pointList $points], so its code saturated at $chosen"
         }
@@ -162,12 +162,21 @@ proc trim::measureInto {measure keys request seen target} {
     return $seen
 }
 
-proc trim::closest {points target} {
+# Code whose value is closest to the target
+#
+# Of two codes that ring alike, as PHASE 6 and 7 at tt, the one nearer the
+# target's side wins, as in the successive approximation used before.
+proc trim::closest {points target {direction 0}} {
     set best {}
     dict for {code value} $points {
         set error [expr {abs($value - $target)}]
         if {$best eq {} || $error < [lindex $best 1]} {
             set best [list $code $error]
+        } elseif {$error == [lindex $best 1] && $direction != 0} {
+            set toward [expr {($target - $value) * $direction > 0 ? 1 : -1}]
+            if {($code - [lindex $best 0]) * $toward > 0} {
+                set best [list $code $error]
+            }
         }
     }
     lindex $best 0
@@ -208,7 +217,7 @@ proc trim::bracketCode {points code direction target} {
 # too, because the code behind it can then be the closer one.
 proc trim::nextCode {key points direction target} {
     variable reversed
-    set code [closest $points $target]
+    set code [closest $points $target $direction]
     lassign [walk $points $code $direction $target] kind next
     if {$kind eq "open"} {
         return $next

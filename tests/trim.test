@@ -159,12 +159,12 @@ test bank-not-monotonic {a neighbour far below the confirmed code fails} -body {
     trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 2.4}}}] {zcp} 1 4.0
 } -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 2.400}
 
-test bank-flat-pair {two codes that ring alike, as PHASE 6 and 7 at tt, pass} -body {
+test bank-flat-pair {of two codes that ring alike, as PHASE 6 and 7 at tt, the later wins} -body {
     # falling 1.8 a code, but code 7 reads as code 6
     set ::requests {}
     set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.54}}}] {phase} -1 4.0 {phase {6 4.54}}]
     list [codesOf $result] $::requests
-} -result {{phase 6} {{phase 10} {phase 7} {phase 8}}}
+} -result {{phase 7} {{phase 10} {phase 7} {phase 8}}}
 
 test bank-top-reversed {code 15 earlier than code 14 fails, as seen at slow_fast_rc} -body {
     # PHASE falls 1.0 a code, 14 reads 4.8 and leaves 15 to try, which reads 5.0
