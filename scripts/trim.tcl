@@ -164,19 +164,26 @@ proc trim::measureInto {measure keys request seen target} {
 
 # Code whose value is closest to the target
 #
-# Of two codes that ring alike, as PHASE 6 and 7 at tt, the one nearer the
-# target's side wins, as in the successive approximation used before.
+# Of two codes that ring alike within flatLimit, as PHASE 6 and 7 at tt, the
+# one nearer the target's side wins, as in the successive approximation used
+# before.
 proc trim::closest {points target {direction 0}} {
+    variable flatLimit
     set best {}
     dict for {code value} $points {
         set error [expr {abs($value - $target)}]
-        if {$best eq {} || $error < [lindex $best 1]} {
-            set best [list $code $error]
-        } elseif {$error == [lindex $best 1] && $direction != 0} {
-            set toward [expr {($target - $value) * $direction > 0 ? 1 : -1}]
-            if {($code - [lindex $best 0]) * $toward > 0} {
-                set best [list $code $error]
+        if {$best eq {}} {
+            set best [list $code $error $value]
+            continue
+        }
+        lassign $best bestCode bestError bestValue
+        set toward [expr {($target - $value) * $direction > 0 ? 1 : -1}]
+        if {$direction != 0 && abs($value - $bestValue) <= $flatLimit} {
+            if {($code - $bestCode) * $toward > 0} {
+                set best [list $code $error $value]
             }
+        } elseif {$error < $bestError} {
+            set best [list $code $error $value]
         }
     }
     lindex $best 0

@@ -160,9 +160,9 @@ test bank-not-monotonic {a neighbour far below the confirmed code fails} -body {
 } -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 2.400}
 
 test bank-flat-pair {of two codes that ring alike, as PHASE 6 and 7 at tt, the later wins} -body {
-    # falling 1.8 a code, but code 7 reads as code 6
+    # falling 1.8 a code, but code 7 reads 0.01 below code 6
     set ::requests {}
-    set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.54}}}] {phase} -1 4.0 {phase {6 4.54}}]
+    set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.53}}}] {phase} -1 4.0 {phase {6 4.54}}]
     list [codesOf $result] $::requests
 } -result {{phase 7} {{phase 10} {phase 7} {phase 8}}}
 
