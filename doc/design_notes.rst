@@ -412,3 +412,44 @@ Convert bench
    * - The energy ratio of one convert phase read 26.5%.
      - The integration window ran 1 us past the start of P_FLIP, and the flip moves CP's energy into LF.
      - The window now closes as P_FLIP starts.
+
+Tester trim cost
+----------------
+
+The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. Two changes make it cheaper, and neither moves an edge.
+
+The deck now loads the circuit once. Each ring sets the preset and enable sources with ``alter``, which needs no ``reset``, and ends at 2.6 us instead of 2.9 us, about 140 ns after the tank's current zero. An edge more than about 6% of the half period late is then not measured, and the trim fails with "no result" instead of counting it as late (the old deck measured up to 18.7% late). Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw without ``reset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Run
+     - Codes
+     - Early values, both decks (zcp 2.0 V, zcp 4.8 V, zcn 2.0 V, zcn 4.8 V, %)
+   * - tt
+     - PHASE 6, TRIM 8/8
+     - 3.42173, 4.06742, 3.42173, 4.06742
+   * - slow
+     - PHASE 6, TRIM 8/8
+     - -1.58583, -1.48207, -1.58583, -1.48207
+   * - fast
+     - PHASE 6, TRIM 8/8
+     - 7.16804, 10.7613, 7.16804, 10.7613
+   * - tt sample 1
+     - PHASE 8, TRIM 8/8
+     - 0.119568, 1.21238, 0.13508, 1.0152
+   * - tt sample 1
+     - PHASE 6, TRIM 8/8
+     - 2.32718, 3.54566, 2.46866, 3.49277
+   * - tt sample 2
+     - PHASE 6, TRIM 8/8
+     - 3.68706, 3.68303, 3.94048, 4.06093
+
+The search measures PHASE at the nominal code 6 first, which also gives the untrimmed figure, and then four codes toward the target. It interpolates the amplitude-independent advance between the two, measures the predicted code, and then walks toward the target until two measured codes bracket it. TRIM starts from the chosen PHASE's run at codes 8/8 and does the same for both detectors in one run a step. A trim fails with the codes and values named when a code saturates (0 or 15), when the confirmation lies more than 1.5 mean steps from its prediction, when no measured pair of codes brackets the target, or when the bank steps against its direction by more than 0.05% over several codes or by more than 1% between neighbours.
+
+The banks are far from linear in the extracted ZCD, which shaped these rules:
+
+- PH0 does not move the edge at tt (PHASE 7 rings 0.003% earlier than PHASE 6), so steps within 0.05% count as flat, and of two such codes the one on the target's side is kept, as the successive approximation did.
+- At ff PH0 moves the edge the wrong way. At 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, and at 70 C PHASE 11 rings 0.47% earlier than 10. A reversed step of one code up to 1% is printed and passes, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
+- The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%, and at tt the TRIM step of one sample grew from 0.32% a code near 8 to 0.97% near 12. The average slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement.

@@ -3,7 +3,7 @@
 # The script stands in for a production tester. It rings a known LC tank
 # (47 uH, 12 nF, 6 ohm) through both detectors of one die, compares each ZC
 # edge with the tank's own current zero and picks the shared PHASE code, then
-# TRIM_P and TRIM_N, each from a few runs on its nearly linear bank.
+# TRIM_P and TRIM_N, each by interpolating its bank and bracketing the target.
 
 namespace eval trim {
     variable target 4.0
@@ -28,8 +28,8 @@ namespace eval trim {
 # seen holds one measured point per key, key -> {code value}, and a key
 # without one is measured at the mid code first. A second point span codes
 # toward the target gives the bank's mean slope, the interpolated code is
-# measured to confirm it, and the neighbour on the target's side is measured
-# unless it is known already.
+# measured to confirm it, and codes beyond it are measured until two
+# measured codes bracket the target.
 proc trim::search {measure keys direction target {seen {}}} {
     variable span
     variable farLimit
