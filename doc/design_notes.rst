@@ -453,3 +453,39 @@ The banks are far from linear in the extracted ZCD, which shaped these rules:
 - PH0 does not move the edge at tt (PHASE 7 rings 0.003% earlier than PHASE 6), so steps within 0.05% count as flat, and of two such codes the one on the target's side is kept, as the successive approximation did.
 - At ff PH0 moves the edge the wrong way. At 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, and at 70 C PHASE 11 rings 0.47% earlier than 10. A reversed step of one code up to 1% is printed and passes, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
 - The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%, and at tt the TRIM step of one sample grew from 0.32% a code near 8 to 0.97% near 12. The average slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement.
+
+The search was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Run
+     - Successive approximation: PHASE, TRIM_P/TRIM_N, error, untrimmed, runs
+     - New search
+   * - tt
+     - 7, 9/9, 4.051%, 4.067%, 8 runs
+     - 7, 9/9, 4.051%, 4.067%, 7 runs
+   * - tt sample 1
+     - 7, 11/11, 4.830%, 3.546%, 8 runs
+     - 7, 11/11, 4.830%, 3.546%, 7 runs
+   * - tt sample 2
+     - 6, 9/8, 4.338%, 4.061%, 8 runs
+     - 6, 9/8, 4.338%, 4.061%, 6 runs
+   * - slow (-20 C)
+     - 4, 12/12, 4.475%, 100% (PHASE 6 rings late), 9 runs
+     - 4, 12/12, 4.475%, 100%, 6 runs
+   * - fast (70 C)
+     - fails after 4 runs, PHASE saturated at 15
+     - fails after 7 runs, no code below 4% (PHASE 14 gives 4.044%, 15 gives 4.433%)
+   * - fast, tester at 27 C
+     - 14, 12/12, 4.328%, 11.330%, 9 runs
+     - 14, 12/12, 4.328%, 11.330%, 9 runs
+   * - slow_fast_rc, tester at 27 C
+     - no PHASE code (open item ``crossing_trim``)
+     - fails after 3 runs, PHASE 12 gives 8.294% against 4.880% predicted
+   * - fast_low, tester at 27 C
+     - no PHASE code (open item ``crossing_trim``)
+     - fails after 3 runs, PHASE 15 gives 12.410% against 4.709% predicted
+
+The trim bench at fast fails with either search, because no PHASE code leaves the edge less than 4% early at 70 C on the ff process. The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.

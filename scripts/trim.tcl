@@ -331,8 +331,10 @@ proc trim::parseRings {text} {
 # Write one tester deck
 #
 # The rings share one load of the circuit: each ring sets its preset and
-# enable sources with alter, which needs no reset, so the netlist is parsed
-# once and a mismatch sample keeps its draw in every ring.
+# enable sources with alter, which needs no reset, and a mismatch sample
+# keeps its draw in every ring. One reset before the first ring is kept
+# because every Newton iteration on the circuit as first loaded costs about
+# a third more (30.1 against 40.0 s of CPU for the four rings at tt).
 proc trim::deck {path header netlist vlogic phase trimP trimN} {
     variable amplitudes
     variable stopTime
@@ -371,7 +373,7 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
             "X${detector}LOADN ${detector}_load $detector 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88" \
             "X${detector}LOADP ${detector}_load $detector vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     }
-    lappend lines "" ".control" "set num_threads=1"
+    lappend lines "" ".control" "set num_threads=1" "reset"
     set index 0
     foreach amplitude $amplitudes {
         foreach detector {zcp zcn} {

@@ -216,7 +216,7 @@ test parse-empty {no output at all} -body {
 } -returnCodes error -match glob -result {*no result*}
 
 # Tester deck
-test deck-one-load {four rings in one load of the circuit, set by alter} -body {
+test deck-one-load {four rings after one reset, set by alter} -body {
     set path [file join [temporaryDirectory] trim_deck.sp]
     trim::deck $path /cases/header.spice /cases/cells.spice 1.8 6 8 8
     set handle [open $path]
@@ -227,7 +227,7 @@ test deck-one-load {four rings in one load of the circuit, set by alter} -body {
         [lsearch -all -inline -regexp $lines {^tran}] \
         [lsearch -all -inline -regexp $lines {^alter vset}] \
         [lsearch -inline -regexp $lines {^alter @venn.* 1.8 \]$}]
-} -result {0 {{tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u}} {{alter vsetp 2.0} {alter vsetn 0} {alter vsetp 0} {alter vsetn 2.0} {alter vsetp 4.8} {alter vsetn 0} {alter vsetp 0} {alter vsetn 4.8}} {alter @venn[pwl] = [ 0 0 100n 0 101n 1.8 ]}}
+} -result {1 {{tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u}} {{alter vsetp 2.0} {alter vsetn 0} {alter vsetp 0} {alter vsetn 2.0} {alter vsetp 4.8} {alter vsetn 0} {alter vsetp 0} {alter vsetn 4.8}} {alter @venn[pwl] = [ 0 0 100n 0 101n 1.8 ]}}
 
 test parse-no-edge {a ring whose edge fell after the end of the ring} -body {
     # ngspice prints the line with nothing after the equals sign
