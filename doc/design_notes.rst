@@ -416,9 +416,9 @@ Convert bench
 Tester trim cost
 ----------------
 
-The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. Two changes make it cheaper, and neither moves an edge.
+The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. The search and the deck are now cheaper, and neither moves an edge.
 
-The deck now loads the circuit once. Each ring sets the preset and enable sources with ``alter``, which needs no ``reset``, and ends at 2.6 us instead of 2.9 us, about 140 ns after the tank's current zero. An edge more than about 6% of the half period late is then not measured, and the trim fails with "no result" instead of counting it as late (the old deck measured up to 18.7% late). Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw without ``reset``.
+The deck parses the circuit, resets it once and then rings both detectors at both amplitudes, setting the preset and enable sources with ``alter``, which needs no ``reset``. The single reset is kept on purpose. With the same 6,100 Newton iterations, the four rings took 30.1 s of CPU after one reset and 40.0 s on the circuit as first loaded (the two decks run side by side at tt), although the parse itself costs only about 1.3 s here. Each ring now ends at 2.6 us instead of 2.9 us, about 140 ns after the tank's current zero, which cuts the accepted time points of a ring from 626 to 566. An edge more than about 6% of the half period late is then not measured, and the trim fails with "no result" instead of counting it as late (the old deck measured up to 18.7% late). Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +445,8 @@ The deck now loads the circuit once. Each ring sets the preset and enable source
    * - tt sample 2
      - PHASE 6, TRIM 8/8
      - 3.68706, 3.68303, 3.94048, 4.06093
+
+One run of four rings took 42.6 s of CPU with the old deck and 34.2 s with the new one, run side by side at tt (PHASE 6, TRIM 8/8). The table above was made with the deck before the single reset was added, and the tt and sample 2 rows were repeated with the final deck with the same values.
 
 The search measures PHASE at the nominal code 6 first, which also gives the untrimmed figure, and then four codes toward the target. It interpolates the amplitude-independent advance between the two, measures the predicted code, and then walks toward the target until two measured codes bracket it. TRIM starts from the chosen PHASE's run at codes 8/8 and does the same for both detectors in one run a step. A trim fails with the codes and values named when a code saturates (0 or 15), when the confirmation lies more than 1.5 mean steps from its prediction, when no measured pair of codes brackets the target, or when the bank steps against its direction by more than 0.05% over several codes or by more than 1% between neighbours.
 
@@ -488,4 +490,8 @@ The search was checked against the successive approximation on the same runs (``
      - no PHASE code (open item ``crossing_trim``)
      - fails after 3 runs, PHASE 15 gives 12.410% against 4.709% predicted
 
-The trim bench at fast fails with either search, because no PHASE code leaves the edge less than 4% early at 70 C on the ff process. The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.
+The trim bench at fast fails with either search, because at 70 C on the ff process the amplitude-independent advance stays above the 4% target at every PHASE code (4.044% at code 14, the lowest). The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.
+
+Over the five runs that both searches finished (tt, both samples, slow, and fast at 27 C) the trims took 42 ngspice runs before and 35 after, so at 42.6 and 34.2 s a run the CPU of a trim falls by about a third, from about 6 to about 4 minutes. Across the 394 trim runs of a CI run that would be about 124 CPU minutes down to about 80, an estimate that no CI run has checked. The search cannot reach two or three runs a code, because the banks need the target bracketed by measurement and PHASE 6 and 7 ring alike at tt.
+
+Not run: the ``trim`` bench with its 20 mismatch samples (two were run, which match the old search exactly), any whole-circuit bench after the change (their trim was run alone at fast, 27 C, through ``scripts/trimmed.tcl``'s header), and the crossings beyond their trim at 27 C. The tests in ``tests/trim.test`` and ``tests/trimmed.test`` pass. One case was adapted, because it checked the old order of runs: the untrimmed die is now measured at PHASE 6 in the first run, not the fifth.
