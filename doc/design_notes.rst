@@ -479,7 +479,7 @@ The search was checked against the successive approximation on the same runs (``
      - 4, 12/12, 4.475%, 100%, 6 runs
    * - fast (70 C)
      - fails after 4 runs, PHASE saturated at 15
-     - fails after 7 runs, no code below 4% (PHASE 14 gives 4.044%, 15 gives 4.433%)
+     - fails after 7 runs, no code reaches 4% (PHASE 14 gives 4.044%, 15 gives 4.433%)
    * - fast, tester at 27 C
      - 14, 12/12, 4.328%, 11.330%, 9 runs
      - 14, 12/12, 4.328%, 11.330%, 9 runs
@@ -492,6 +492,6 @@ The search was checked against the successive approximation on the same runs (``
 
 The trim bench at fast fails with either search, because at 70 C on the ff process the amplitude-independent advance stays above the 4% target at every PHASE code (4.044% at code 14, the lowest). The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.
 
-Over the five runs that both searches finished (tt, both samples, slow, and fast at 27 C) the trims took 42 ngspice runs before and 35 after, so at 42.6 and 34.2 s a run the CPU of a trim falls by about a third, from about 6 to about 4 minutes. Across the 394 trim runs of a CI run that would be about 124 CPU minutes down to about 80, an estimate that no CI run has checked. The search cannot reach two or three runs a code, because the banks need the target bracketed by measurement and PHASE 6 and 7 ring alike at tt.
+Over the five runs that both searches finished (tt, both samples, slow, and fast at 27 C) the trims took 42 ngspice runs before and 35 after, so at 42.6 and 34.2 s a run the CPU of a trim falls by about a third, from about 6 to about 4 minutes. The 394 trim runs of the last CI run took about 124 CPU minutes, and with a sixth fewer runs, each a fifth cheaper, they would take about 83, an estimate that no CI run has checked. The search cannot reach two or three runs a code, because the banks need the target bracketed by measurement and PHASE 6 and 7 ring alike at tt.
 
 Not run: the ``trim`` bench with its 20 mismatch samples (two were run, which match the old search exactly), any whole-circuit bench after the change (their trim was run alone at fast, 27 C, through ``scripts/trimmed.tcl``'s header), and the crossings beyond their trim at 27 C. The tests in ``tests/trim.test`` and ``tests/trimmed.test`` pass. One case was adapted, because it checked the old order of runs: the untrimmed die is now measured at PHASE 6 in the first run, not the fifth.
