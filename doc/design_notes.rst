@@ -456,7 +456,7 @@ The banks are far from linear in the extracted ZCD, which shaped these rules:
 - At ff PH0 moves the edge the wrong way. At 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, and at 70 C PHASE 11 rings 0.47% earlier than 10. A reversed step of one code up to 1% is printed and passes, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
 - The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%, and at tt the TRIM step of one sample grew from 0.32% a code near 8 to 0.97% near 12. The average slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement.
 
-The search was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones. The tt row and both samples were repeated with the final script and deck, with the same figures and 5.628% and 4.896% for the two rows over the two samples, as before. The other rows ran before the deck's single reset was added, and fast at 27 C and the crossings also before ties within 0.05% were allowed, which none of their chosen codes met.
+The search was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones. The tt row and both samples were repeated with the final script and deck, with the same figures and 5.628% and 4.896% for the two rows over the two samples, as before. The other rows ran before the deck's single reset was added, and fast at 27 C and the crossings also before ties within 0.05% were allowed, and no such tie decided their codes.
 
 .. list-table::
    :header-rows: 1
