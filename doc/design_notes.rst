@@ -412,3 +412,86 @@ Convert bench
    * - The energy ratio of one convert phase read 26.5%.
      - The integration window ran 1 us past the start of P_FLIP, and the flip moves CP's energy into LF.
      - The window now closes as P_FLIP starts.
+
+Tester trim cost
+----------------
+
+The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. The search and the deck are now cheaper, and neither moves an edge.
+
+The deck parses the circuit, resets it once and then rings both detectors at both amplitudes, setting the preset and enable sources with ``alter``, which needs no ``reset``. The single reset is kept on purpose. With the same 6,100 Newton iterations, the four rings took 30.1 s of CPU after one reset and 40.0 s on the circuit as first loaded (the two decks run side by side at tt), although the parse itself costs only about 1.3 s here. Each ring now ends at 2.6 us instead of 2.9 us, about 140 ns after the tank's current zero, which cuts the accepted time points of a ring from 626 to 566. An edge more than about 6% of the half period late is then not measured, and the trim fails with "no result" instead of counting it as late (the old deck measured up to 18.7% late). Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Run
+     - Codes
+     - Early values, both decks (zcp 2.0 V, zcp 4.8 V, zcn 2.0 V, zcn 4.8 V, %)
+   * - tt
+     - PHASE 6, TRIM 8/8
+     - 3.42173, 4.06742, 3.42173, 4.06742
+   * - slow
+     - PHASE 6, TRIM 8/8
+     - -1.58583, -1.48207, -1.58583, -1.48207
+   * - fast
+     - PHASE 6, TRIM 8/8
+     - 7.16804, 10.7613, 7.16804, 10.7613
+   * - tt sample 1
+     - PHASE 8, TRIM 8/8
+     - 0.119568, 1.21238, 0.13508, 1.0152
+   * - tt sample 1
+     - PHASE 6, TRIM 8/8
+     - 2.32718, 3.54566, 2.46866, 3.49277
+   * - tt sample 2
+     - PHASE 6, TRIM 8/8
+     - 3.68706, 3.68303, 3.94048, 4.06093
+
+One run of four rings took 42.6 s of CPU with the old deck and 34.2 s with the new one, run side by side at tt (PHASE 6, TRIM 8/8). The table above was made with the deck before the single reset was added, and the tt and sample 2 rows were repeated with the final deck with the same values.
+
+The search measures PHASE at the nominal code 6 first, which also gives the untrimmed figure, and then four codes toward the target. It interpolates the amplitude-independent advance between the two, measures the predicted code, and then walks toward the target until two measured codes bracket it. TRIM starts from the chosen PHASE's run at codes 8/8 and does the same for both detectors in one run a step. A trim fails with the codes and values named when a code saturates (0 or 15), when the confirmation lies more than 1.5 mean steps from its prediction, when no measured pair of codes brackets the target, or when the bank steps against its direction by more than 0.05% over several codes or by more than 1% between neighbours.
+
+The banks are far from linear in the extracted ZCD, which shaped these rules:
+
+- PH0 does not move the edge at tt (PHASE 7 rings 0.003% earlier than PHASE 6), so steps within 0.05% count as flat, and of two such codes the one on the target's side is kept, as the successive approximation did.
+- At ff PH0 moves the edge the wrong way. At 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, and at 70 C PHASE 11 rings 0.47% earlier than 10. A reversed step of one code up to 1% is printed and passes, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
+- The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%, and at tt the TRIM step of one sample grew from 0.32% a code near 8 to 0.97% near 12. The average slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement.
+
+The search was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones. The tt row and both samples were repeated with the final script and deck, with the same figures and 5.628% and 4.896% for the two rows over the two samples, as before. The other rows ran before the deck's single reset was added, and fast at 27 C and the crossings also before ties within 0.05% were allowed, and no such tie decided their codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Run
+     - Successive approximation: PHASE, TRIM_P/TRIM_N, error, untrimmed, runs
+     - New search
+   * - tt
+     - 7, 9/9, 4.051%, 4.067%, 8 runs
+     - 7, 9/9, 4.051%, 4.067%, 7 runs
+   * - tt sample 1
+     - 7, 11/11, 4.830%, 3.546%, 8 runs
+     - 7, 11/11, 4.830%, 3.546%, 7 runs
+   * - tt sample 2
+     - 6, 9/8, 4.338%, 4.061%, 8 runs
+     - 6, 9/8, 4.338%, 4.061%, 6 runs
+   * - slow (-20 C)
+     - 4, 12/12, 4.475%, 100% (PHASE 6 rings late), 9 runs
+     - 4, 12/12, 4.475%, 100%, 6 runs
+   * - fast (70 C)
+     - fails after 4 runs, PHASE saturated at 15
+     - fails after 7 runs, no code reaches 4% (PHASE 14 gives 4.044%, 15 gives 4.433%)
+   * - fast, tester at 27 C
+     - 14, 12/12, 4.328%, 11.330%, 9 runs
+     - 14, 12/12, 4.328%, 11.330%, 9 runs
+   * - slow_fast_rc, tester at 27 C
+     - no PHASE code (open item ``crossing_trim``)
+     - fails after 3 runs, PHASE 12 gives 8.294% against 4.880% predicted
+   * - fast_low, tester at 27 C
+     - no PHASE code (open item ``crossing_trim``)
+     - fails after 3 runs, PHASE 15 gives 12.410% against 4.709% predicted
+
+The trim bench at fast fails with either search, because at 70 C on the ff process the amplitude-independent advance stays above the 4% target at every PHASE code (4.044% at code 14, the lowest). The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.
+
+Over the five runs that both searches finished (tt, both samples, slow, and fast at 27 C) the trims took 42 ngspice runs before and 35 after, so at 42.6 and 34.2 s a run the CPU of a trim falls by about a third, from about 6 to about 4 minutes. The 394 trim runs of the last CI run took about 124 CPU minutes, and with a sixth fewer runs, each a fifth cheaper, they would take about 83, an estimate that no CI run has checked. The search cannot reach two or three runs a code, because the banks need the target bracketed by measurement and PHASE 6 and 7 ring alike at tt.
+
+Not run: the ``trim`` bench with its 20 mismatch samples (two were run, which match the old search exactly), any whole-circuit bench after the change (their trim was run alone at fast, 27 C, through ``scripts/trimmed.tcl``'s header), and the crossings beyond their trim at 27 C. The tests in ``tests/trim.test`` and ``tests/trimmed.test`` pass. One case was adapted, because it checked the old order of runs: the untrimmed die is now measured at PHASE 6 in the first run, not the fifth.

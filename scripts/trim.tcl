@@ -3,89 +3,277 @@
 # The script stands in for a production tester. It rings a known LC tank
 # (47 uH, 12 nF, 6 ohm) through both detectors of one die, compares each ZC
 # edge with the tank's own current zero and picks the shared PHASE code, then
-# TRIM_P and TRIM_N, by binary search.
+# TRIM_P and TRIM_N, each by interpolating its bank and bracketing the target.
 
 namespace eval trim {
     variable target 4.0
     variable nominalPhase 6
+    variable nominalTrim 8
+    variable span 4
+    variable farLimit 1.5
+    variable neighbourLimit 4
+    variable flatLimit 0.05
+    variable reversalLimit 1.0
     variable amplitudes {2.0 4.8}
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
     variable latePenalty 100.0
+    variable stopTime 2.6u
 }
 
 # Search one or more codes in lockstep
 #
 # measure is a command prefix taking a dict of key -> code and returning a
 # dict of key -> value. direction is +1 when the value rises with the code.
-# Four successive-approximation steps leave the target between code and
-# code + 1, and a fifth run measures whichever of the two is still unknown.
-proc trim::search {measure keys direction target} {
+# seen holds one measured point per key, key -> {code value}, and a key
+# without one is measured at the mid code first. A second point span codes
+# toward the target gives the bank's mean slope, the interpolated code is
+# measured to confirm it, and codes beyond it are measured until two
+# measured codes bracket the target.
+proc trim::search {measure keys direction target {seen {}}} {
+    variable span
+    variable farLimit
+    variable neighbourLimit
+    variable reversed {}
+
+    # first point at the mid code
+    set request {}
     foreach key $keys {
-        dict set code $key 0
-        dict set seen $key {}
+        if {![dict exists $seen $key]} {
+            dict set request $key 8
+        }
+    }
+    if {[dict size $request] > 0} {
+        if {[dict size $request] < [llength $keys]} {
+            error "no first point for [dict keys $request]"
+        }
+        set seen [measureInto $measure $keys $request $seen $target]
     }
 
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial {}
-        foreach key $keys {
-            dict set trial $key [expr {[dict get $code $key] + (1 << $bit)}]
+    # second point toward the target
+    set request {}
+    foreach key $keys {
+        lassign [dict get $seen $key] code value
+        set toward [expr {($target - $value) * $direction >= 0 ? 1 : -1}]
+        dict set request $key [clampCode [expr {$code + $toward * $span}]]
+    }
+    set seen [measureInto $measure $keys $request $seen $target]
+
+    # interpolate to the target
+    set request {}
+    set slopes {}
+    set predictions {}
+    foreach key $keys {
+        checkMonotonic $key [dict get $seen $key] $direction
+        lassign [dict get $seen $key] codeA valueA codeB valueB
+        set slope [expr {double($valueB - $valueA) / ($codeB - $codeA)}]
+        if {$slope * $direction <= 0} {
+            error [format "%s bank does not move: code %d gives %.3f and code %d gives %.3f" \
+                $key $codeA $valueA $codeB $valueB]
         }
-        set values [{*}$measure $trial]
-        foreach key $keys {
-            set candidate [dict get $trial $key]
-            set value [dict get $values $key]
-            dict set seen $key $candidate $value
-            if {$direction * ($value - $target) <= 0} {
-                dict set code $key $candidate
-            }
+        dict set slopes $key $slope
+        set code [clampCode [expr {round($codeA + ($target - $valueA) / $slope)}]]
+        if {![dict exists $seen $key $code]} {
+            dict set request $key $code
+            dict set predictions $key [list $code [expr {$valueA + $slope * ($code - $codeA)}]]
         }
     }
 
-    # measure the missing neighbour
-    set extra {}
-    foreach key $keys {
-        set low [dict get $code $key]
-        foreach candidate [list $low [expr {$low + 1}]] {
-            if {$candidate <= 15 && ![dict exists $seen $key $candidate]} {
-                dict set extra $key $candidate
+    # confirm the predicted codes
+    if {[dict size $request] > 0} {
+        set seen [measureInto $measure $keys $request $seen $target]
+        dict for {key prediction} $predictions {
+            lassign $prediction code expected
+            set value [dict get $seen $key $code]
+            set slope [dict get $slopes $key]
+            if {abs($value - $expected) > $farLimit * abs($slope)} {
+                error [format "%s code %d gives %.3f, far from the %.3f predicted from %s" \
+                    $key $code $value $expected [pointList [dict get $seen $key]]]
             }
+            checkMonotonic $key [dict get $seen $key] $direction
         }
     }
-    if {[dict size $extra] > 0} {
+
+    # bracket the target, and close in on a reversed step
+    for {set round 0} {1} {incr round} {
         set request {}
         foreach key $keys {
-            if {[dict exists $extra $key]} {
-                dict set request $key [dict get $extra $key]
-            } else {
-                dict set request $key [dict get $code $key]
+            set next [nextCode $key [dict get $seen $key] $direction $target]
+            if {$next ne ""} {
+                dict set request $key $next
             }
         }
-        set values [{*}$measure $request]
-        foreach key [dict keys $extra] {
-            dict set seen $key [dict get $extra $key] [dict get $values $key]
+        if {[dict size $request] == 0} break
+        if {$round == $neighbourLimit} {
+            error "codes still moving after $neighbourLimit neighbour runs: [dict keys $request]"
+        }
+        set seen [measureInto $measure $keys $request $seen $target]
+        foreach key [dict keys $request] {
+            checkMonotonic $key [dict get $seen $key] $direction
         }
     }
 
-    # pick the closer of the two
     set result {}
     foreach key $keys {
-        set low [dict get $code $key]
-        set best {}
-        foreach candidate [list $low [expr {$low + 1}]] {
-            if {![dict exists $seen $key $candidate]} continue
-            set error [expr {abs([dict get $seen $key $candidate] - $target)}]
-            if {$best eq {} || $error < [lindex $best 1]} {
-                set best [list $candidate $error]
-            }
-        }
-        set chosen [lindex $best 0]
+        set points [dict get $seen $key]
+        set chosen [closest $points $target $direction]
         if {$chosen == 0 || $chosen == 15} {
-            error "$key code saturated at $chosen"
+            error "$key gives [pointList $points], so its code saturated at $chosen"
         }
-        dict set result $key [list $chosen [dict get $seen $key $chosen]]
+        if {[bracketCode $points $chosen $direction $target] eq ""} {
+            error "$key cannot reach the target: [pointList $points]"
+        }
+        dict set result $key [list $chosen [dict get $points $chosen]]
     }
     return $result
+}
+
+proc trim::clampCode {code} {
+    expr {min(15, max(0, $code))}
+}
+
+# Run one step of a lockstep search
+#
+# Keys without a request of their own stay at their closest code, and a
+# value already measured is kept.
+proc trim::measureInto {measure keys request seen target} {
+    set full {}
+    foreach key $keys {
+        if {[dict exists $request $key]} {
+            dict set full $key [dict get $request $key]
+        } else {
+            dict set full $key [closest [dict get $seen $key] $target]
+        }
+    }
+    set values [{*}$measure $full]
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "measurement returned no value for $key"
+        }
+        set value [dict get $values $key]
+        if {![string is double -strict $value]} {
+            error "measurement returned \"$value\" for $key"
+        }
+        set code [dict get $full $key]
+        if {![dict exists $seen $key $code]} {
+            dict set seen $key $code $value
+        }
+    }
+    return $seen
+}
+
+# Code whose value is closest to the target
+#
+# Of two codes that ring alike within flatLimit, as PHASE 6 and 7 at tt, the
+# one nearer the target's side wins, as in the successive approximation used
+# before.
+proc trim::closest {points target {direction 0}} {
+    variable flatLimit
+    set best {}
+    dict for {code value} $points {
+        set error [expr {abs($value - $target)}]
+        if {$best eq {}} {
+            set best [list $code $error $value]
+            continue
+        }
+        lassign $best bestCode bestError bestValue
+        set toward [expr {($target - $value) * $direction > 0 ? 1 : -1}]
+        if {$direction != 0 && abs($value - $bestValue) <= $flatLimit} {
+            if {($code - $bestCode) * $toward > 0} {
+                set best [list $code $error $value]
+            }
+        } elseif {$error < $bestError} {
+            set best [list $code $error $value]
+        }
+    }
+    lindex $best 0
+}
+
+# Walk from a code toward the target over measured codes
+#
+# Returns {bracket code} when a measured code on the far side of the target
+# is reached, {open code} at the first unmeasured code, or {} at the end of
+# the bank. A reversed PH0 step can leave a measured code on the near side
+# between the two.
+proc trim::walk {points code direction target} {
+    set miss [expr {[dict get $points $code] - $target}]
+    if {$miss == 0} {
+        return [list bracket $code]
+    }
+    set step [expr {$miss * $direction < 0 ? 1 : -1}]
+    for {set next [expr {$code + $step}]} {$next >= 0 && $next <= 15} {incr next $step} {
+        if {![dict exists $points $next]} {
+            return [list open $next]
+        }
+        if {([dict get $points $next] - $target) * $miss <= 0} {
+            return [list bracket $next]
+        }
+    }
+    return {}
+}
+
+proc trim::bracketCode {points code direction target} {
+    lassign [walk $points $code $direction $target] kind next
+    expr {$kind eq "bracket" ? $next : ""}
+}
+
+# Next code to measure, or nothing once the choice is settled
+#
+# The target must lie between the closest code and a measured code beyond
+# it. After a reversed step both neighbours of the closest code are measured
+# too, because the code behind it can then be the closer one.
+proc trim::nextCode {key points direction target} {
+    variable reversed
+    set code [closest $points $target $direction]
+    lassign [walk $points $code $direction $target] kind next
+    if {$kind eq "open"} {
+        return $next
+    }
+    if {$kind eq "bracket" && [dict exists $reversed $key]} {
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour >= 0 && $neighbour <= 15 && ![dict exists $points $neighbour]} {
+                return $neighbour
+            }
+        }
+    }
+    return ""
+}
+
+# Fail on a step against the bank's direction
+#
+# A step within flatLimit counts as flat, because PH0 moves the extracted
+# ZCD's edge by less than 0.01% at tt, so codes 6 and 7 ring alike. At ff
+# PH0 moves it the wrong way by about 0.45%, so a reversed step of one code
+# up to reversalLimit is reported and passes, and the search then measures
+# around the chosen code. Any other step against the bank fails.
+proc trim::checkMonotonic {key points direction} {
+    variable flatLimit
+    variable reversalLimit
+    variable reversed
+    set codes [lsort -integer [dict keys $points]]
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set lowValue [dict get $points $low]
+        set highValue [dict get $points $high]
+        set against [expr {-$direction * ($highValue - $lowValue)}]
+        if {$against <= $flatLimit} continue
+        if {$high - $low == 1 && $against <= $reversalLimit} {
+            if {![dict exists $reversed $key $low]} {
+                puts [format "trim: %s code %d to %d steps %.3f%% against the bank" $key $low $high $against]
+                dict set reversed $key $low $against
+            }
+            continue
+        }
+        error [format "%s bank not monotonic: code %d gives %.3f and code %d gives %.3f" \
+            $key $low $lowValue $high $highValue]
+    }
+}
+
+proc trim::pointList {points} {
+    set parts {}
+    foreach code [lsort -integer [dict keys $points]] {
+        lappend parts [format "code %d %.3f" $code [dict get $points $code]]
+    }
+    join $parts ", "
 }
 
 # Worst edge error of a set of rings
@@ -141,13 +329,19 @@ proc trim::parseRings {text} {
 }
 
 # Write one tester deck
+#
+# The rings share one load of the circuit: each ring sets its preset and
+# enable sources with alter, which needs no reset, and a mismatch sample
+# keeps its draw in every ring. One reset before the first ring is kept
+# because every Newton iteration on the circuit as first loaded costs about
+# a third more (30.1 against 40.0 s of CPU for the four rings at tt).
 proc trim::deck {path header netlist vlogic phase trimP trimN} {
     variable amplitudes
+    variable stopTime
     set lines [list "* ZCD trim tester ring" \
         ".include $header" ".include $netlist" "" \
         "* tester supplies and codes" \
-        ".param logic=$vlogic ap=0 an=0 enp=0 enn=0" \
-        "VVDD vdd 0 {logic}" "IBIAS vdd vbn 50n" "XBIAS vbn 0 sliph_bias"]
+        "VVDD vdd 0 $vlogic" "IBIAS vdd vbn 50n" "XBIAS vbn 0 sliph_bias"]
     foreach {prefix code} [list ph $phase trp $trimP trn $trimN] {
         for {set bit 0} {$bit < 4} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $vlogic : 0}]
@@ -155,9 +349,9 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
                 "R${prefix}$bit ${prefix}${bit}_source ${prefix}$bit 1k"
         }
     }
-    lappend lines "VENP enp_source 0 PWL(0 0 100n 0 101n {enp*logic})" \
+    lappend lines "VENP enp_source 0 PWL(0 0 100n 0 101n 0)" \
         "RENP enp_source enp 1k" \
-        "VENN enn_source 0 PWL(0 0 100n 0 101n {enn*logic})" \
+        "VENN enn_source 0 PWL(0 0 100n 0 101n 0)" \
         "RENN enn_source enn 1k" "" \
         "* tester tank and switches" \
         "* The tester's own switches are ideal. They preset CP, open at 81 ns, and" \
@@ -165,8 +359,8 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
         ".model tester sw vt=0.9 vh=0.1 ron=0.01 roff=1e10" \
         "VPRESETCONTROL preset_control 0 PWL(0 1.8 80n 1.8 82n 0)" \
         "VRINGCONTROL ring_control 0 PWL(0 0 100n 0 102n 1.8)" \
-        "VSETP set_p 0 {ap}" "RSETP set_p preset_p 1" "SSETP preset_p p preset_control 0 tester" \
-        "VSETN set_n 0 {an}" "RSETN set_n preset_n 1" "SSETN preset_n n preset_control 0 tester" \
+        "VSETP set_p 0 0" "RSETP set_p preset_p 1" "SSETP preset_p p preset_control 0 tester" \
+        "VSETN set_n 0 0" "RSETN set_n preset_n 1" "SSETN preset_n n preset_control 0 tester" \
         "CP p n 12n" "LF p lf 47u" "RLOOP lf probe 6" "VPROBE probe lxf 0" \
         "SRING lxf n ring_control 0 tester" \
         "XGROUND p n 0 sliph_gnd_pair" "" \
@@ -179,22 +373,23 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
             "X${detector}LOADN ${detector}_load $detector 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88" \
             "X${detector}LOADP ${detector}_load $detector vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     }
-    lappend lines "" ".control" "set num_threads=1"
+    lappend lines "" ".control" "set num_threads=1" "reset"
     set index 0
     foreach amplitude $amplitudes {
         foreach detector {zcp zcn} {
             incr index
             if {$detector eq "zcp"} {
-                set params "ap=$amplitude an=0 enp=1 enn=0"
+                set levels [list $amplitude 0 $vlogic 0]
                 set edge fall
             } else {
-                set params "ap=0 an=$amplitude enp=0 enn=1"
+                set levels [list 0 $amplitude 0 $vlogic]
                 set edge rise
             }
-            foreach param $params {
-                lappend lines "alterparam $param"
-            }
-            lappend lines "reset" "tran 5n 2.9u" \
+            lassign $levels setP setN enableP enableN
+            lappend lines "alter vsetp $setP" "alter vsetn $setN" \
+                "alter @venp\[pwl\] = \[ 0 0 100n 0 101n $enableP \]" \
+                "alter @venn\[pwl\] = \[ 0 0 100n 0 101n $enableN \]" \
+                "tran 5n $stopTime" \
                 "meas tran zero$index when i(vprobe)=0 $edge=1" \
                 "meas tran edge$index when v($detector)=[expr {$vlogic / 2.0}] rise=1" \
                 "let early$index = 100*(zero$index - edge$index)/$trim::halfPeriod" \
@@ -243,9 +438,10 @@ proc trim::ringSummary {rings} {
 proc trim::measurePhase {simulator request} {
     variable amplitudes
     variable detectors
+    variable nominalTrim
     variable phaseRings
     set phase [dict get $request phase]
-    set rings [{*}$simulator $phase 8 8]
+    set rings [{*}$simulator $phase $nominalTrim $nominalTrim]
     dict set phaseRings $phase $rings
     set sum 0.0
     foreach detector $detectors {
@@ -258,20 +454,26 @@ proc trim::measurePhase {simulator request} {
 
 # TRIM step: each detector's edge advance averaged over both amplitudes
 proc trim::measureTrim {simulator phase request} {
-    variable amplitudes
     variable trimRings
     set rings [{*}$simulator $phase [dict get $request zcp] [dict get $request zcn]]
     set result {}
     dict for {detector code} $request {
         set values [dict get $rings $detector]
-        dict set trimRings $detector $code $values
-        set sum 0.0
-        foreach amplitude $amplitudes {
-            set sum [expr {$sum + [dict get $values $amplitude]}]
+        if {![dict exists $trimRings $detector $code]} {
+            dict set trimRings $detector $code $values
         }
-        dict set result $detector [expr {$sum / [llength $amplitudes]}]
+        dict set result $detector [amplitudeMean $values]
     }
     return $result
+}
+
+proc trim::amplitudeMean {byAmplitude} {
+    variable amplitudes
+    set sum 0.0
+    foreach amplitude $amplitudes {
+        set sum [expr {$sum + [dict get $byAmplitude $amplitude]}]
+    }
+    expr {$sum / [llength $amplitudes]}
 }
 
 proc trim::allEarly {rings} {
@@ -287,26 +489,33 @@ proc trim::allEarly {rings} {
 # Whole procedure on a simulator command
 proc trim::run {simulator} {
     variable target
+    variable nominalPhase
+    variable nominalTrim
+    variable detectors
     variable phaseRings {}
     variable trimRings {}
 
-    # pick PHASE, higher codes give later edges
-    puts "trim: searching PHASE"
-    set phaseResult [search [list trim::measurePhase $simulator] {phase} -1 $target]
-    set phase [lindex [dict get $phaseResult phase] 0]
-
     # judge the untrimmed die at the design's PHASE and the mid TRIM code
-    variable nominalPhase
-    if {![dict exists $phaseRings $nominalPhase]} {
-        dict set phaseRings $nominalPhase [{*}$simulator $nominalPhase 8 8]
-    }
+    puts "trim: searching PHASE"
+    set first [measurePhase $simulator [dict create phase $nominalPhase]]
     set untrimmed [worst [allEarly [dict get $phaseRings $nominalPhase]]]
 
-    # pick TRIM for both detectors, higher codes give earlier edges
+    # pick PHASE, higher codes give later edges
+    set seen [dict create phase [list $nominalPhase [dict get $first phase]]]
+    set phaseResult [search [list trim::measurePhase $simulator] {phase} -1 $target $seen]
+    set phase [lindex [dict get $phaseResult phase] 0]
+
+    # pick TRIM for both detectors from the chosen PHASE's run, higher codes give earlier edges
     puts "trim: searching TRIM_P and TRIM_N at PHASE $phase"
-    set trimResult [search [list trim::measureTrim $simulator $phase] {zcp zcn} 1 $target]
+    set seen {}
+    foreach detector $detectors {
+        set values [dict get $phaseRings $phase $detector]
+        dict set trimRings $detector $nominalTrim $values
+        dict set seen $detector [list $nominalTrim [amplitudeMean $values]]
+    }
+    set trimResult [search [list trim::measureTrim $simulator $phase] $detectors 1 $target $seen]
     set trimmed {}
-    foreach detector {zcp zcn} {
+    foreach detector $detectors {
         set code [lindex [dict get $trimResult $detector] 0]
         dict set trimmed $detector [dict get $trimRings $detector $code]
     }
