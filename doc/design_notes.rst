@@ -418,7 +418,7 @@ Tester trim cost
 
 The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. The search and the deck are now cheaper, and neither moves an edge.
 
-The deck parses the circuit, resets it once and then rings both detectors at both amplitudes, setting the preset and enable sources with ``alter``, which needs no ``reset``. The single reset is kept on purpose. With the same 6,100 Newton iterations, the four rings took 30.1 s of CPU after one reset and 40.0 s on the circuit as first loaded (the two decks run side by side at tt), although the parse itself costs only about 1.3 s here. Each ring now ends at 2.6 us instead of 2.9 us, about 140 ns after the tank's current zero, which cuts the accepted time points of a ring from 626 to 566. An edge more than about 6% of the half period late is then not measured, and the trim fails with "no result" instead of counting it as late (the old deck measured up to 18.7% late). Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw.
+The deck parses the circuit, resets it once and then rings both detectors at both amplitudes, setting the preset and enable sources with ``alter``, which needs no ``reset``. The single reset is kept on purpose. With the same 6,100 Newton iterations, the four rings took 30.1 s of CPU after one reset and 40.0 s on the circuit as first loaded (the two decks run side by side at tt), although the parse itself costs only about 1.3 s here. Each ring still ends at 2.9 us. A ring that ended at 2.6 us, about 140 ns after the tank's current zero, cut the accepted time points of a ring from 626 to 566, but an edge more than about 6% of the half period late was then not measured and failed the trim, where the 2.9 us ring measures up to 18.7% late and the search steers away from it, so the shorter ring was not kept. Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,8 @@ namespace eval trim {
     variable detectors {zcp zcn}
     variable halfPeriod [expr {acos(-1) * sqrt(47e-6 * 12e-9)}]
     variable latePenalty 100.0
-    variable stopTime 2.6u
+    variable stopTime 2.9u
+    variable cpuScript [file join [file dirname [file normalize [info script]]] cpu_time.sh]
 }
 
 # Search one or more codes in lockstep
@@ -397,7 +398,7 @@ proc trim::deck {path header netlist vlogic phase trimP trimN} {
                 "destroy all"
         }
     }
-    lappend lines ".endc" ".end"
+    lappend lines "shell sh $trim::cpuScript" ".endc" ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

@@ -227,7 +227,7 @@ test deck-one-load {four rings after one reset, set by alter} -body {
         [lsearch -all -inline -regexp $lines {^tran}] \
         [lsearch -all -inline -regexp $lines {^alter vset}] \
         [lsearch -inline -regexp $lines {^alter @venn.* 1.8 \]$}]
-} -result {1 {{tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u} {tran 5n 2.6u}} {{alter vsetp 2.0} {alter vsetn 0} {alter vsetp 0} {alter vsetn 2.0} {alter vsetp 4.8} {alter vsetn 0} {alter vsetp 0} {alter vsetn 4.8}} {alter @venn[pwl] = [ 0 0 100n 0 101n 1.8 ]}}
+} -result {1 {{tran 5n 2.9u} {tran 5n 2.9u} {tran 5n 2.9u} {tran 5n 2.9u}} {{alter vsetp 2.0} {alter vsetn 0} {alter vsetp 0} {alter vsetn 2.0} {alter vsetp 4.8} {alter vsetn 0} {alter vsetp 0} {alter vsetn 4.8}} {alter @venn[pwl] = [ 0 0 100n 0 101n 1.8 ]}}
 
 test parse-no-edge {a ring whose edge fell after the end of the ring} -body {
     # ngspice prints the line with nothing after the equals sign
