@@ -266,7 +266,54 @@ Attempts on the run time, each on the tree it names:
 3. ``xtrtol=3`` with the repaired timer, kept: 33.6, 39.3 and 40.9 CPU minutes at tt, slow and fast on a loaded machine (``signoff sim signoff/sliph.toml system --corner CORNER``), with 4 flips and 4 converts, 14.24, 14.79 and 11.27 uW, and the node range unchanged.
 4. Looser settings on the convert proxy (debug copies at tt, one change each). Iteration counts against the system options (73,787): input bridge delay 0.1 ns 71,286; chgtol 3e-14 65,904; chgtol 1e-13 55,342; chgtol 1e-12 24,231 but 16 pulses against 22 and 91.4% against 90.0%; xtrtol 3 54,805 (kept); xtrtol 3 with chgtol 1e-13 35,079, but the whole run at tt then took 33.7 minutes with no gain and a highest node of 4.92 V; xtrtol 5 with chgtol 1e-13 27,769 and xtrtol 7 23,075, but the on-time product Ton (Vin - VBAT) grows from 174 to 181 V ns to 190 and 206 V ns, which the design holds constant. ``bypass=1`` ran the charge phase about three times slower.
 
-Options alone cannot reach 10 minutes, because each pulse-former and LXB-sense edge still needs its 1 ns ramp resolved. The target stays open (``system_cpu``).
+5. Attempts 5 to 12 ran on a shorter form of the convert proxy at tt, stopped at 1.069 ms, 1.74 us into the convert phase (six pulses), one change each. With the system options it takes 15,924 Newton iterations, 2,589 accepted and 930 rejected points. ``bypass=1`` gave 18,504 iterations with 6,027 and 2,941 points.
+6. ``vntol=1e-5`` with ``abstol=1e-10``: 17,081 iterations, 2,922 and 1,055 points.
+7. ``minbreak=0.5n``, so that the end of each 0.3 ns output bridge ramp is no longer a breakpoint: 17,898 iterations, 2,575 and 1,066 points.
+8. Output bridge ramps of 0.2 ns, inside ngspice's default breakpoint spacing of 0.25 ns (5e-5 of the step ceiling), with the same aim: 18,503 iterations, 3,043 and 1,095 points.
+9. A controller output delay of 0.3 ns in place of the d_cosim default of 1 ns, so that the edges of one round trip overlap: 15,505 iterations, 2,523 and 910 points. The 2.6% gain does not justify a change of the controller's timing in every whole-circuit bench, so it was not kept.
+10. ``chgtol=3e-14`` with ``xtrtol=3``: 15,483 iterations, 2,310 and 890 points. Not kept for the same reason (2.8%).
+11. Gear up to order 3 (``maxord=3``): 16,188 iterations, 2,623 and 949 points.
+12. Trapezoidal integration with the same tolerances. The peak detector fired later and the convert phase had not begun by 1.069 ms, so the run cannot be compared. Gear was chosen for its damping of the coil ringing, and this was not pursued.
+13. The on-time restored at fast, as the PHASE bank proposed for ``vot_fast`` would do. In a debug copy of the full convert proxy at fast, the on-time capacitor (two MIM of 8 by 8 um) grew to 9.12 by 9.12 um, 1.30 times the area. The convert phase then took 22 pulses against 33, with a last peak of 3.96 mA against 3.10 mA and 320 points a pulse, and the proxy took 48,946 iterations against 68,170 (28% fewer), with 7,969 and 2,981 points against 11,306 and 4,255. As the convert phases hold about 90% of the points, the four-period run at fast would fall from 41.4 to about 29 minutes, still over 20. This only sizes the pulse count. The bank itself is not built, and its effect on the vot, vot_loop and convert rows at every corner is not known.
+
+The numbers of attempts 5 to 13 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling and the saved nodes changed, and ``rusage all`` at the end. The copies were not kept.
+
+Where the time points go
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The debug copy of the ``convert`` deck with the ``system`` bench's options (Gear, reltol 2e-3, xtrtol 3, a 5 us step ceiling) took 8,390 accepted time points, 3,197 rejected ones and 52,752 Newton iterations for 1.1 ms at tt. Stopped at 0.84 ms, before the convert phase, it took 346, 57 and 1,516. The 7.3 us convert phase and the start of the flip after it therefore hold 96% of the accepted points and 97% of the iterations, with 6.4 iterations an accepted point and 28% of the attempted steps rejected. The phase has 22 pulses of 335 accepted points each.
+
+Each of the three phases of a pulse ends in a round trip through the controller. A detector edge (ton_done, toff_done or lxb_high) reaches the controller, which raises pulse_trigger after d_cosim's output delay of 1 ns. The pulse former raises pulse_clock about 1 ns later, the pulse register changes the switch commands 1 ns after that, and the former lets the clock fall 2 to 2.5 ns later. The table gives the mean accepted points of each part of a pulse over the 21 whole pulses of the phase at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part of the pulse
+     - Points
+     - Length
+   * - On-time, from SHP closing to ton_done
+     - 62.6
+     - 262 ns
+   * - On to off, from ton_done to the former's clock falling
+     - 77.3
+     - 5.9 ns
+   * - Off-time, to toff_done
+     - 59.3
+     - 19.8 ns
+   * - Off to tail, from toff_done to the clock falling
+     - 70.7
+     - 5.9 ns
+   * - Tail, to lxb_high
+     - 24.5
+     - 17.3 ns
+   * - Tail to on, from lxb_high to SHP closing
+     - 41.0
+     - 3.5 ns
+
+The three round trips hold 56% of the points in 15 ns of a 330 ns pulse, with steps of 25 to 70 ps. The step there is set by the truncation error, not by breakpoints. After a bridge breakpoint the step restarts at 3 to 7 ps and doubles for about four steps, then stays at 30 to 60 ps while any node of the chain moves. A copy that saved every node over six pulses was used to find, at each accepted point, the node that strayed furthest from a quadratic extrapolation of its last three points, relative to reltol. That node lay in the pulse former or on its two pins at 40% of the points (pulse_clock alone at 11%), in the power stage, LXB and its sense at 34%, and in the on-time generator at 18%. An edge costs about ten points whatever its length, so the count follows the number of separate edges in a pulse, and the former adds six of them to every pulse. At fast the phase has 33 pulses of 314 points each, with the round trips at 52% of them, and the full proxy takes 68,170 iterations, 11,306 accepted and 4,255 rejected points.
+
+Options, breakpoints and bridge settings cannot reach the target (attempts 4 to 12), because the points are spent on edges that the design has. The four-period run falls only with fewer round trips per pulse, for example a pulse sequence in which the analog timers hand the switches from one phase to the next without a pulse register step, or with fewer pulses, which at fast is the ``vot_fast`` mend. The target stays open (``system_cpu``).
 
 Buck pulse sequence
 -------------------
