@@ -275,8 +275,9 @@ Attempts on the run time, each on the tree it names:
 11. Gear up to order 3 (``maxord=3``): 16,188 iterations, 2,623 and 949 points.
 12. Trapezoidal integration with the same tolerances. The peak detector fired later and the convert phase had not begun by 1.069 ms, so the run cannot be compared. Gear was chosen for its damping of the coil ringing, and this was not pursued.
 13. The on-time restored at fast, as the PHASE bank proposed for ``vot_fast`` would do. In a debug copy of the full convert proxy at fast, the on-time capacitor (two MIM of 8 by 8 um) grew to 9.12 by 9.12 um, 1.30 times the area. The convert phase then took 22 pulses against 33, with a last peak of 3.96 mA against 3.10 mA and 320 points a pulse, and the proxy took 48,946 iterations against 68,170 (28% fewer), with 7,969 and 2,981 points against 11,306 and 4,255. As the convert phases hold about 90% of the points, the four-period run at fast would fall from 41.4 to about 29 minutes, still over 20. This only sizes the pulse count. The bank itself is not built, and its effect on the vot, vot_loop and convert rows at every corner is not known.
+14. To bound what a cheaper pulse former could give, a debug copy of the short tt proxy replaced it by an event-driven delay (an input bridge, a buffer rising after 0.9 ns and falling after 2.4 ns, and an output bridge with the same 0.3 ns ramp and 1 kohm). The four whole pulses in its window took 338 accepted points each against 334 in the unchanged copy, so the former is not what holds the step.
 
-The numbers of attempts 5 to 13 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling and the saved nodes changed, and ``rusage all`` at the end. The copies were not kept.
+The numbers of attempts 5 to 14 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling, the saved nodes or the cell netlist changed, and ``rusage all`` at the end. The copies were not kept.
 
 Where the time points go
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,9 +312,9 @@ Each of the three phases of a pulse ends in a round trip through the controller.
      - 41.0
      - 3.5 ns
 
-The three round trips hold 56% of the points in 15 ns of a 330 ns pulse, with steps of 25 to 70 ps. The step there is set by the truncation error, not by breakpoints. After a bridge breakpoint the step restarts at 3 to 7 ps and doubles for about four steps, then stays at 30 to 60 ps while any node of the chain moves. A copy that saved every node over six pulses was used to find, at each accepted point, the node that strayed furthest from a quadratic extrapolation of its last three points, relative to reltol. That node lay in the pulse former or on its two pins at 40% of the points (pulse_clock alone at 11%), in the power stage, LXB and its sense at 34%, and in the on-time generator at 18%. An edge costs about ten points whatever its length, so the count follows the number of separate edges in a pulse, and the former adds six of them to every pulse. At fast the phase has 33 pulses of 314 points each, with the round trips at 52% of them, and the full proxy takes 68,170 iterations, 11,306 accepted and 4,255 rejected points.
+The three round trips hold 56% of the points in 15 ns of a 330 ns pulse, with steps of 25 to 70 ps. The step there is set by the truncation error, not by breakpoints. After a bridge breakpoint the step restarts at 2.5 to 8 ps and doubles for about four steps, then stays at 30 to 60 ps while any node of the chain moves. A copy that saved every node over six pulses was used to find, at each accepted point, the node that strayed furthest from a quadratic extrapolation of its last three points, relative to reltol. That node lay in the pulse former or on its two pins at 40% of the points (pulse_clock alone at 11%), in the power stage, LXB and its sense at 34%, and in the on-time generator at 18%. No single block holds the step, though. With the former replaced by an event-driven delay (attempt 14) a pulse still took 338 points against 334, because the bridges, the drivers, LXB and the on-time generator move in the same nanoseconds. The count follows the number of edges in a round trip, at about ten points an edge. At fast the phase has 33 pulses of 314 points each, with the round trips at 52% of them, and the full proxy takes 68,170 iterations, 11,306 accepted and 4,255 rejected points.
 
-Options, breakpoints and bridge settings cannot reach the target (attempts 4 to 12), because the points are spent on edges that the design has. The four-period run falls only with fewer round trips per pulse, for example a pulse sequence in which the analog timers hand the switches from one phase to the next without a pulse register step, or with fewer pulses, which at fast is the ``vot_fast`` mend. The target stays open (``system_cpu``).
+Options, breakpoints, bridge settings and a cheaper pulse former cannot reach the target (attempts 4 to 12 and 14), because the points are spent on edges that the design has. The run time follows the pulse count, which at fast is the ``vot_fast`` mend (attempt 13), and the edges in each switching event, none of which was found to be needless. The target stays open (``system_cpu``).
 
 Buck pulse sequence
 -------------------
