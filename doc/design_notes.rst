@@ -274,10 +274,10 @@ Attempts on the run time, each on the tree it names:
 10. ``chgtol=3e-14`` with ``xtrtol=3``: 15,483 iterations, 2,310 and 890 points. Not kept for the same reason (2.8%).
 11. Gear up to order 3 (``maxord=3``): 16,188 iterations, 2,623 and 949 points.
 12. Trapezoidal integration with the same tolerances. The peak detector fired later and the convert phase had not begun by 1.069 ms, so the run cannot be compared. Gear was chosen for its damping of the coil ringing, and this was not pursued.
-13. The on-time restored at fast, as the PHASE bank proposed for ``vot_fast`` would do. In a debug copy of the full convert proxy at fast, the on-time capacitor (two MIM of 8 by 8 um) grew to 9.12 by 9.12 um, 1.30 times the area. The convert phase then took 22 pulses against 33, with a last peak of 3.96 mA against 3.10 mA and 320 points a pulse, and the proxy took 48,946 iterations against 68,170 (28% fewer), with 7,969 and 2,981 points against 11,306 and 4,255. As the convert phases hold about 90% of the points, the four-period run at fast would fall from 41.4 to about 29 minutes, still over 20. This only sizes the pulse count. The bank itself is not built, and its effect on the vot, vot_loop and convert rows at every corner is not known.
+13. The on-time restored at fast, as the PHASE bank proposed for ``vot_fast`` would do. In a debug copy of the full convert proxy at fast, the on-time capacitor (two MIM of 8 by 8 um) grew to 9.12 by 9.12 um, 1.30 times the area. The convert phase then took 22 pulses against 33, with a last peak of 3.96 mA against 3.10 mA and 320 points a pulse, and the proxy took 48,946 iterations against 68,170 (28% fewer), with 7,969 and 2,981 points against 11,306 and 4,255. As the convert phases hold about 90% of the points, the four-period run at fast would fall from 41.4 to about 30 minutes, still over 20. This only sizes the pulse count. The bank itself is not built, and its effect on the vot, vot_loop and convert rows at every corner is not known.
 14. To bound what a cheaper pulse former could give, a debug copy of the short tt proxy replaced it by an event-driven delay (an input bridge, a buffer rising after 0.9 ns and falling after 2.4 ns, and an output bridge with the same 0.3 ns ramp and 1 kohm). The four whole pulses in its window took 338 accepted points each against 334 in the unchanged copy, so the former is not what holds the step.
 
-The numbers of attempts 5 to 14 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling, the saved nodes or the cell netlist changed, and ``rusage all`` at the end. The copies were not kept.
+The numbers of attempts 5 to 14 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling, the saved nodes or the cell netlist changed, and ``rusage all`` at the end. The copies were not kept. The machine was shared and loaded during these runs, and an iteration cost 14 to 18 ms of CPU against about 4.4 ms in the runs above, so the attempts are compared by their iteration and point counts, not by their CPU time.
 
 Where the time points go
 ~~~~~~~~~~~~~~~~~~~~~~~~
