@@ -276,8 +276,9 @@ Attempts on the run time, each on the tree it names:
 12. Trapezoidal integration with the same tolerances. The peak detector fired later and the convert phase had not begun by 1.069 ms, so the run cannot be compared. Gear was chosen for its damping of the coil ringing, and this was not pursued.
 13. The on-time restored at fast, as the PHASE bank proposed for ``vot_fast`` would do. In a debug copy of the full convert proxy at fast, the on-time capacitor (two MIM of 8 by 8 um) grew to 9.12 by 9.12 um, 1.30 times the area. The convert phase then took 22 pulses against 33, with a last peak of 3.96 mA against 3.10 mA and 320 points a pulse, and the proxy took 48,946 iterations against 68,170 (28% fewer), with 7,969 and 2,981 points against 11,306 and 4,255. As the convert phases hold about 90% of the points, the four-period run at fast would fall from 41.4 to about 30 minutes, still over 20. This only sizes the pulse count. The bank itself is not built, and its effect on the vot, vot_loop and convert rows at every corner is not known.
 14. To bound what a cheaper pulse former could give, a debug copy of the short tt proxy replaced it by an event-driven delay (an input bridge, a buffer rising after 0.9 ns and falling after 2.4 ns, and an output bridge with the same 0.3 ns ramp and 1 kohm). The four whole pulses in its window took 338 accepted points each against 334 in the unchanged copy, so the former is not what holds the step.
+15. The same what-if at slow, where the on-time runs long: the on-time capacitor shrunk to 7.3 by 7.3 um (0.83 times the area) in a debug copy of the full convert proxy at slow. The convert phase then took 23 pulses against 16, with a last peak of 3.96 mA against 4.45 mA and 338 points a pulse against 344, and the proxy took 57,266 iterations against 42,500 (35% more), with 8,853 and 3,545 points against 6,561 and 2,609. A bank that centers the on-time at every corner therefore moves the slow run from 24.1 to about 32 minutes while it moves the fast run to about 30, so every corner would sit near 30 minutes, and the cost of each pulse must fall as well to reach 20.
 
-The numbers of attempts 5 to 14 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling, the saved nodes or the cell netlist changed, and ``rusage all`` at the end. The copies were not kept. The machine was shared and loaded during these runs, and an iteration cost 14 to 18 ms of CPU against about 4.4 ms in the runs above, so the attempts are compared by their iteration and point counts, not by their CPU time.
+The numbers of attempts 5 to 15 come from debug copies of the deck that ``signoff sim signoff/sliph.toml convert --corner tt`` (or ``--corner fast``) writes, with the options line, the step ceiling, the saved nodes or the cell netlist changed, and ``rusage all`` at the end. The copies were not kept. The machine was shared and loaded during these runs, and an iteration cost 14 to 18 ms of CPU against about 4.4 ms in the runs above, so the attempts are compared by their iteration and point counts, not by their CPU time.
 
 Where the time points go
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -314,7 +315,7 @@ Each of the three phases of a pulse ends in a round trip through the controller.
 
 The three round trips hold 56% of the points in 15 ns of a 330 ns pulse, with steps of 25 to 70 ps. The step there is set by the truncation error, not by breakpoints. After a bridge breakpoint the step restarts at 2.5 to 8 ps and doubles for about four steps, then stays at 30 to 60 ps while any node of the chain moves. A copy that saved every node over six pulses was used to find, at each accepted point, the node that strayed furthest from a quadratic extrapolation of its last three points, relative to reltol. That node lay in the pulse former or on its two pins at 40% of the points (pulse_clock alone at 11%), in the power stage, LXB and its sense at 34%, and in the on-time generator at 18%. No single block holds the step, though. With the former replaced by an event-driven delay (attempt 14) a pulse still took 338 points against 334, because the bridges, the drivers, LXB and the on-time generator move in the same nanoseconds. The count follows the number of edges in a round trip, at about ten points an edge. At fast the phase has 33 pulses of 314 points each, with the round trips at 52% of them, and the full proxy takes 68,170 iterations, 11,306 accepted and 4,255 rejected points.
 
-Options, breakpoints, bridge settings and a cheaper pulse former cannot reach the target (attempts 4 to 12 and 14), because the points are spent on edges that the design has. The run time follows the pulse count, which at fast is the ``vot_fast`` mend (attempt 13), and the edges in each switching event, none of which was found to be needless. The target stays open (``system_cpu``).
+Options, breakpoints, bridge settings and a cheaper pulse former cannot reach the target (attempts 4 to 12 and 14), because the points are spent on edges that the design has. The run time follows the pulse count and the edges in each switching event, none of which was found to be needless. The ``vot_fast`` mend shortens the fast run and lengthens the slow one by about as much (attempts 13 and 15), so it cannot reach the target alone. The target stays open (``system_cpu``).
 
 Buck pulse sequence
 -------------------
