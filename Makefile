@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests signoff test clean crossings rows
+.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -72,12 +72,16 @@ system: all
 tests:
 	@for test in tests/*.test; do echo "== $$test"; tclsh $$test || exit 1; done
 
+# Event-driven controller run from a copy of the tree under a path with capitals
+capital_path: all
+	tclsh tests/capital_path.tcl
+
 # Sign-off on every configuration
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(CORES) $$config || exit 1; done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-test: all tests signoff
+test: all tests capital_path signoff
 
 # Every row of the last sign-off run at each corner, as a Markdown table
 rows:

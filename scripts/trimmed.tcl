@@ -63,6 +63,30 @@ proc trimmed::flatten {path root {depth 0}} {
     return $result
 }
 
+# Link each Icarus image into the run folder
+#
+# ngspice lowers the case of a .model card, strings included, so an image path
+# with capitals would name no file. The deck names a link in its own folder
+# instead, and ngspice runs in that folder.
+proc trimmed::linkImages {lines folder} {
+    set result {}
+    set count 0
+    foreach line $lines {
+        if {[regexp -nocase {^(.*\msim_args\s*=\s*\[\s*")([^"]+)(".*)$} $line -> head image tail]} {
+            if {![file readable $image]} {
+                error "cannot read the simulator image $image"
+            }
+            set link cosim$count.vvp
+            incr count
+            file delete [file join $folder $link]
+            file link -symbolic [file join $folder $link] [file normalize $image]
+            set line "$head./$link$tail"
+        }
+        lappend result $line
+    }
+    return $result
+}
+
 # Write the bench deck with the corner's parameters and the codes found
 proc trimmed::benchDeck {deck root header netlist codes path} {
     set lines [flatten $deck $root]
@@ -85,7 +109,7 @@ proc trimmed::benchDeck {deck root header netlist codes path} {
     close $handle
 }
 
-proc trimmed::main {deck} {
+proc trimmed::main {deck {given {}}} {
     set root [pwd]
     set deck [file normalize $deck]
     trim::setup
@@ -93,16 +117,22 @@ proc trimmed::main {deck} {
     set header [dict get $trim::environment header]
     set netlist [dict get $trim::environment netlist]
 
-    # Trim on the tester
-    set testerHeader [file join $directory header_tester.spice]
-    testerHeader $header $testerHeader
-    dict set trim::environment header $testerHeader
-    puts "trimmed: trimming at $trimmed::trimTemperature C"
-    set codes [trim::run trim::simulate]
-    puts [format "trim_phase_code = %d" [dict get $codes phase]]
-    puts [format "trim_p_code = %d" [dict get $codes trimP]]
-    puts [format "trim_n_code = %d" [dict get $codes trimN]]
-    puts [format "trim_error_pct = %.3f" [dict get $codes error]]
+    # Trim on the tester, unless the codes are given
+    if {[llength $given]} {
+        lassign $given phase trimP trimN
+        set codes [dict create phase $phase trimP $trimP trimN $trimN]
+        puts "trimmed: codes given, no trim"
+    } else {
+        set testerHeader [file join $directory header_tester.spice]
+        testerHeader $header $testerHeader
+        dict set trim::environment header $testerHeader
+        puts "trimmed: trimming at $trimmed::trimTemperature C"
+        set codes [trim::run trim::simulate]
+        puts [format "trim_phase_code = %d" [dict get $codes phase]]
+        puts [format "trim_p_code = %d" [dict get $codes trimP]]
+        puts [format "trim_n_code = %d" [dict get $codes trimN]]
+        puts [format "trim_error_pct = %.3f" [dict get $codes error]]
+    }
 
     # Run the bench at the corner
     set run [file join $directory run.sp]
@@ -127,11 +157,27 @@ proc trimmed::main {deck} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    # Codes given as -codes PHASE,TRIM_P,TRIM_N skip the trim
+    set given {}
+    if {[llength $argv] == 3 && [lindex $argv 0] eq "-codes"} {
+        set given [split [lindex $argv 1] ,]
+        set argv [lrange $argv 2 end]
+        set valid [expr {[llength $given] == 3}]
+        foreach code $given {
+            if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+                set valid 0
+            }
+        }
+        if {!$valid} {
+            puts stderr "trimmed: -codes takes three codes from 0 to 15, not [lindex $argv 1]"
+            exit 1
+        }
+    }
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/trimmed.tcl DECK"
+        puts stderr "usage: tclsh scripts/trimmed.tcl ?-codes PHASE,TRIM_P,TRIM_N? DECK"
         exit 1
     }
-    if {[catch {trimmed::main [lindex $argv 0]} message]} {
+    if {[catch {trimmed::main [lindex $argv 0] $given} message]} {
         puts stderr "trimmed: error: $message"
         exit 1
     }
