@@ -89,7 +89,7 @@ proc trimmed::linkImages {lines folder} {
 
 # Write the bench deck with the corner's parameters and the codes found
 proc trimmed::benchDeck {deck root header netlist codes path} {
-    set lines [flatten $deck $root]
+    set lines [linkImages [flatten $deck $root] [file dirname $path]]
     set end [lsearch -regexp $lines {^\s*\.end\s*$}]
     if {$end < 1} {
         error "$deck has no .end line"
@@ -140,7 +140,9 @@ proc trimmed::main {deck {given {}}} {
     benchDeck $deck $root $header $netlist $codes $run
     puts "trimmed: running [file tail $deck] with PHASE [dict get $codes phase],\
         TRIM_P [dict get $codes trimP], TRIM_N [dict get $codes trimN]"
-    set status [catch {exec ngspice -b $run > $log 2>@1} message]
+    cd $directory
+    set status [catch {exec ngspice -b [file tail $run] > $log 2>@1} message]
+    cd $root
     set handle [open $log]
     set text [read $handle]
     close $handle

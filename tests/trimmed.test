@@ -45,9 +45,13 @@ test flatten-missing {a missing include fails} -body {
 } -returnCodes error -match glob -result {cannot read*absent.spice}
 
 # Bench deck
+set project [file join $work Project]
+file mkdir [file join $project build]
+close [open [file join $project build image.vvp] w]
+
 test deck-order {codes and corner parameters follow the deck's defaults} -body {
     set path [file join $work run.sp]
-    trimmed::benchDeck [file join $cases deck bench.sp] /project \
+    trimmed::benchDeck [file join $cases deck bench.sp] $project \
         [file join $cases header_one_temp.spice] /netlist/cells.spice \
         {phase 4 trimP 11 trimN 9} $path
     set lines [readLines $path]
@@ -58,8 +62,25 @@ test deck-order {codes and corner parameters follow the deck's defaults} -body {
         [expr {$vlogic > $default}] [lindex $lines end]
 } -result {{Test bench with nested includes} {.include /netlist/cells.spice} 1 1 .end}
 
+test deck-image {the simulator image is named through a link beside the deck} -body {
+    set folder [file join $work Run]
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    trimmed::benchDeck [file join $cases deck bench.sp] $project \
+        [file join $cases header_one_temp.spice] /netlist/cells.spice \
+        {phase 8 trimP 8 trimN 8} $path
+    set model [lsearch -inline -regexp [readLines $path] {sim_args}]
+    list $model [expr {[file link [file join $folder cosim0.vvp]] eq [file join $project build image.vvp]}]
+} -result {{.model logic d_cosim simulation = "ivlng" sim_args = ["./cosim0.vvp"]} 1}
+
+test deck-no-image {a missing simulator image fails} -body {
+    trimmed::benchDeck [file join $cases deck bench.sp] /project \
+        [file join $cases header_one_temp.spice] /netlist/cells.spice \
+        {phase 8 trimP 8 trimN 8} [file join $work absent.sp]
+} -returnCodes error -match glob -result {cannot read the simulator image /project/build/image.vvp}
+
 test deck-no-end {a deck without an end line is refused} -body {
-    trimmed::benchDeck [file join $cases deck no_end.sp] /project \
+    trimmed::benchDeck [file join $cases deck no_end.sp] $project \
         [file join $cases header_one_temp.spice] /netlist/cells.spice \
         {phase 8 trimP 8 trimN 8} [file join $work bad.sp]
 } -returnCodes error -match glob -result {*has no .end line}
