@@ -19,7 +19,9 @@ SLIPH convert bench: one P_CONVERT from the steady-state peak
 .param zcd_start = {1.13 * vdd}
 .include zcd_start.spice
 
-.tran 1u 1.1m 0 200n
+* The step ceiling serves the charge phase only, since every pulse of the convert
+* phase holds its own steps far below it.
+.tran 1u 1.1m 0 1u
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) v(state0) v(state1) v(state2) v(xdut.xpower.cshp) v(xdut.xpower.csdmp)
 + v(xdut.xpower.ghp) v(xdut.xpower.gls)
 
