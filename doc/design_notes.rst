@@ -412,3 +412,81 @@ Convert bench
    * - The energy ratio of one convert phase read 26.5%.
      - The integration window ran 1 us past the start of P_FLIP, and the flip moves CP's energy into LF.
      - The window now closes as P_FLIP starts.
+
+Run time of the flip pair, convert and ramp benches
+---------------------------------------------------
+
+Each bench below was run at tt with ``signoff sim -j 1 signoff/sliph.toml BENCH --corner tt --out DIR``, and a debug copy of its deck (the ``run.sp`` that signoff wrote, with ``wrdata`` of the time vector, the mode outputs and the nodes named, and ``rusage all``) shows where its time points go. The CPU minutes were read on a machine shared with other runs, so they are about 1.6 to 2 times the clean-clone CI run's (ramp 16.2 against about 7.7, convert 19.1 against about 9, flip_pair from 3.7 V with the ZCD disabled 19.1 against 9). Compare them with each other, not with CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench
+     - Where the time points go
+     - Cause and what was done
+   * - ``convert``
+     - 1.1 ms to the P_FLIP at 1.074 ms. The charge phase before the convert phase, 1.067 ms, is held at the 0.2 us step ceiling (about 5,300 points), and the 7.5 us convert phase takes the rest, about 550 points a pulse as in the ``system`` bench. The run ends 26 us after P_FLIP starts, so its window is already tight.
+     - The 0.2 us ceiling dates from the transistor-level controller, which lost its state in larger steps (see Attempts on the power row). The event-driven controller needs no such ceiling, and no pulse of the convert phase takes a step anywhere near it, so the ceiling is now 1 us, as in the ``flip`` and ``flip_pair`` benches. The peak detector's 0.7 ms blanking from reset and its lag of about 0.21 ms behind the peak at 0.85 ms set the start of the convert phase, so the start point was kept.
+   * - ``flip_pair``, 3.7 V, ZCD disabled
+     - 15,126 accepted points and 4,508 rejected ones in 3.6 ms. 3,600 points fall in the charge phases at the 1 us ceiling, 750 in the P_FLIP at 1.117 ms and its tail, about 10,000 (71%) from 3.331 to 3.338 ms, and about 600 in the N_FLIP and the clamp window. The 240 us after the clamp window closes cost about 240 points (1.6%).
+     - At tt the N peak passes VR (1.12 VBAT, 3.70 V), so an N_CONVERT of 6.6 us comes before the N_FLIP, which then starts from 3.58 V. The deck's comment says that no convert phase comes between, which does not hold for this case at tt. The convert phase costs what a convert phase of the ``system`` bench costs, and the bench cannot drop it without changing the flip level of the case. Not mended in the bench.
+   * - ``ramp``
+     - 11,457 accepted points and 4,945 rejected ones in 40 us. 11,050 (96%) fall before 16.5 us, 550 to 1,200 a microsecond, and the 23.5 us after it hold about 400.
+     - LB rings with the LXB capacitance at about 27 MHz (a half period of 18 ns) from the latches' forced start until the supply monitor releases at 16.0 us and SDMP closes. Nothing damps LXB while every switch is held open, so the ring decays only from 0.20 mA at 1 us to 0.05 mA at 16 us, and every period takes about 20 points. This is the design, not the bench. The window after the release costs 3.5%, so it was kept.
+
+Attempts, each on the tree before it and with the command named:
+
+1. ``convert`` with a step ceiling of 1 us (``signoff sim -j 1 signoff/sliph.toml convert --corner CORNER``, before and after on the same machine, except fast before, which is the clean-clone CI run). The start is unchanged (4.2813, 3.9834 and 4.5771 V at tt, slow and fast), and so is the highest node. The table gives the rows and the figures they rest on, before and after.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 24 24 24
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Efficiency (%)
+        - 89.86, 89.73
+        - 91.71, 91.79
+        - 84.66, 84.64
+      * - Pulses
+        - 23, 23
+        - 14, 14
+        - 35, 34
+      * - Pulse-start current (mA)
+        - 0.4099, 0.4103
+        - 0.3772, 0.3779
+        - 0.4439, 0.4443
+      * - Dead time (ns)
+        - 6.284, 6.286
+        - 13.476, 13.475
+        - 3.795, 3.795
+      * - Lowest node (V)
+        - -0.3107, -0.3104
+        - -0.3492, -0.3612
+        - -0.2565, -0.2531
+      * - Highest node (V)
+        - 4.3345, 4.3345
+        - 4.0353, 4.0353
+        - 4.629, 4.629
+      * - Last pulse peak (mA)
+        - 2.52, 2.61
+        - 3.13, 2.97
+        - 2.11, 2.13
+      * - CPU minutes
+        - 19.1, 14.9
+        - 8.81, 8.78
+        - not run, 14.4
+
+   Once the phase starts, its steps differ only by the step history that enters it, and each of its pulses ends on a threshold crossing, so the difference carries to where the last pulse ends. At slow the phase then lasted 6.18 us against 5.98 us and took 0.92 nJ more from CP, and the lowest LXB dip of its 14 pulse tails went 12 mV deeper. At fast one pulse fewer was needed. The step ceiling cannot act inside the phase, so these moves are taken for numerical noise, but the spread between the pulse tails of one phase was not measured, so this is reasoned, not shown. The slow-corner lowest node stays 0.34 V inside its row. The CPU minutes were read under different loads, so they do not show the gain by themselves (see the point count below).
+2. ``flip_pair`` was not changed. Its start is set by the same 0.7 ms blanking and peak lag as the ``convert`` bench, its end is 240 us past the clamp window, which costs 1.6% of its points, and the N_CONVERT that costs 71% of its points at tt from 3.7 V belongs to the case. A 5 us ceiling in the charge phases, which hold most of the points of the 1.5 and 3.3 V cases, was prepared but not run.
+3. ``ramp`` was not changed (see the table).
+
+Controller image path
+---------------------
+
+ngspice lowercases a ``.model`` card, strings included, so the d_cosim ``sim_args`` path of the Icarus image names no file when the checkout path holds capitals, and Icarus prints "Unable to open input file". Decks that signoff runs itself (``convert``) were never affected, because signoff links the image into the run folder as ``cosimN`` and names it ``./cosimN``. The benches run through ``scripts/trimmed.tcl`` (``system``, ``flip``, ``flip_pair``, ``reset``, ``powerup``) wrote the absolute path. The runner now links each image into its run folder as ``cosimN.vvp``, names it ``./cosimN.vvp`` in the deck and runs ngspice in that folder. A missing image fails the bench.
+
+``make capital_path`` (part of ``make test``) copies the tracked files and the build under a temporary folder ``Checkout/SLIPH`` and runs a 3 us whole-circuit bench there at tt, once as a deck that signoff runs and once through the runner with the mid trim codes (``-codes 8,8,8``, which skips the trim). Each run must arm the P-side peak detector within 100 ns of the reset release and leave the mode outputs in P_CHARGE. Each run takes 0.22 CPU minutes. Before the runner links the image, the second run printed "/tmp/sliph_path.feshww/checkout/sliph/build/ctrl/sliph_ctrl_cosim.vvp: Unable to open input file." and the test failed. With the link both runs arm the detector 1.58 ns after the release.
