@@ -81,7 +81,7 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(CORES) $$config || exit 1; done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-test: all tests capital_path signoff
+test: all tests capital_path signoff cost
 
 # CPU time of the last sign-off run, each bench at each corner
 # The controller bench and the ZCD's layout fault run no simulator.

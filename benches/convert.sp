@@ -74,5 +74,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(p) v(n) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) vsg_high vgs_low
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -82,5 +82,8 @@ let node_max_v = nodes_high
 let node_min_v = nodes_low
 print node_max_v node_min_v
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -98,5 +98,8 @@ meas tran ibat_zero avg i(vbat) from=1u to=2u
 let ibat_zero_na = -ibat_zero * 1e9
 print state_after sls_after_v ibat_zero_na
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end

@@ -71,5 +71,8 @@ meas tran lb_min min i(vlb)
 let lb_min_ma = lb_min * 1e3
 print lb_min_ma
 rusage time
+
+* Simulator CPU time for make cost
+shell sh $ROOT/scripts/cpu_time.sh
 .endc
 .end
