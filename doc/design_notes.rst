@@ -622,3 +622,31 @@ Controller image path
 ngspice lowercases a ``.model`` card, strings included, so the d_cosim ``sim_args`` path of the Icarus image names no file when the checkout path holds capitals, and Icarus prints "Unable to open input file". Decks that signoff runs itself (``convert``) were never affected, because signoff links the image into the run folder as ``cosimN`` and names it ``./cosimN``. The benches run through ``scripts/trimmed.tcl`` (``system``, ``flip``, ``flip_pair``, ``reset``, ``powerup``) wrote the absolute path. The runner now links each image into its run folder as ``cosimN.vvp``, names it ``./cosimN.vvp`` in the deck and runs ngspice in that folder. A missing image fails the bench.
 
 ``make capital_path`` (part of ``make test``) copies the tracked files and the build under a temporary folder ``Checkout/SLIPH`` and runs a 3 us whole-circuit bench there at tt, once as a deck that signoff runs and once through the runner with the mid trim codes (``-codes 8,8,8``, which skips the trim). Each run must arm the P-side peak detector within 100 ns of the reset release and leave the mode outputs in P_CHARGE. Each run takes 0.22 CPU minutes. Before the runner links the image, the second run printed "/tmp/sliph_path.feshww/checkout/sliph/build/ctrl/sliph_ctrl_cosim.vvp: Unable to open input file." and the test failed. With the link both runs arm the detector 1.58 ns after the release.
+
+Sign-off run cost
+-----------------
+
+Every deck ends by running ``scripts/cpu_time.sh``, which prints the user and system time of the ngspice process that called it (``ngspice_cpu_s``), and the tester deck does the same for each tester run. ``make cost`` (``scripts/cost.tcl``, with tcltest cases) reads every log of the last sign-off run, leaves out a command bench's own output, which repeats its run's log, and prints the CPU minutes of every bench at each corner and their sum. A simulator log without the line, a garbled figure, or a bench run that left no log fails it. The controller bench and the ZCD's layout fault run no simulator and are named as such.
+
+Step ceilings were raised where no event needs them. Each change was compared with the committed step on the same deck (``signoff sim -j 1 signoff/sliph.toml BENCH --corner CORNER``, and debug copies of the deck that it writes run with signoff's ``.spiceinit``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Bench
+     - Change and cost
+     - Figures, committed step against the new one
+   * - ``vot``
+     - The transient took ``.tran 1n 8.6u``, so ngspice held every step to 1 ns (8,862 points). A 2 ns ceiling takes 158 s of CPU against 232 s at tt. The flip timer fault reruns this bench at every corner, so it is paid six times.
+     - At tt, off-time 24.09 and 23.80 ns, on-time at 0.4 V 435.7 and 434.9 ns, flip timeout 3.1875 and 3.1872 us. A 0.5 ns ceiling gave 24.37 ns and 436.3 ns without signoff's ``.spiceinit``, so 1 ns is itself about 1% from the converged off-time. At slow the flip timeout moved from 3.5073 to 3.5025 us with a 10 ns ceiling, which was not kept because it moved the off-time at tt by 10%.
+   * - ``zcd``
+     - The 3 ms recovery run took steps of 1 us at most. A 20 us ceiling takes 72 s against 180 s for the whole deck at tt.
+     - Error left after 3 ms 6.734 and 6.731 mV at tt, 22.49 and 22.49 mV at slow. The flip rings are unchanged.
+
+Attempts that were not kept:
+
+1. A ring of the tester deck with a 20 ns step ceiling took a third of the CPU, but moved the early values of one sample by 0.09 to 0.31% of the half period (2.33 to 2.24%, 2.47 to 2.16%, 3.55 to 3.67% at PHASE 6), against the 0.05% within which the trim search takes two codes as equal. A 50 ns ceiling moved them by up to 1.1%.
+2. The ``level_latch`` bench runs nine transients at a 0.5 ns ceiling with the controller as transistor cells, and took more than 30 minutes of wall time at tt on the loaded machine. Ending each run 100 ns after the reference run's third pulse would end the runs at about 0.88 us at tt instead of 1.3 us, but at slow the first off-time ends at 0.64 us and the reference run holds no third pulse by 1.0 us, so the window would stay near 1.3 us there, and about 15% of the bench's points would be saved. It was not kept.
+
+``signoff run signoff/sliph.toml --only faults`` runs the whole spec again as the faults' clean reference (``faults/clean-spec``), so it costs about a whole sign-off run, and a run of it that timed out after 60 minutes left its ngspice processes running after it had ended.

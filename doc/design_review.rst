@@ -210,3 +210,28 @@ Review of the revision
      - serious
      - A flip under reset ends on its crossing or timeout and a pulse through its off-time. The controller then rests in P_CHARGE with SDMP and SCL closed.
      - rows ``node_high_reset`` and ``node_low_reset`` (``reset`` bench, reset at the peak flip current and inside the first on-time, every corner); controller bench cases for reset in an on-time, at the peak of a P_FLIP, in a timed-out N_FLIP and in N_CHARGE
+
+Review of the corners landing
+-----------------------------
+
+The corners landing was read as netlists, RTL, benches and logs, and its sign-off was rerun on a clean clone. The rows below are the findings on run cost and on the checkout path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C10
+     - A clean-clone CI run cost about 394 CPU minutes (the four-period system run about 129, the tester's trim repeated in every flipping bench about 124), which on a two-core machine exceeds CI's 120-minute limit.
+     - serious
+     - Partly mended. The tester's trim loads its circuit once a run and picks each code by interpolating its bank and bracketing the target, the on-time generator bench, the ZCD recovery run and the convert bench take larger steps where no event needs small ones, and every deck prints its simulator CPU time. The four-period run, the flip pair and the supply-ramp bench are unchanged, because their time goes to edges and ringing that the design has (open items ``system_cpu`` and ``ci_two_cores``).
+     - ``make cost`` at the end of ``make test``, which prints each bench's CPU minutes at each corner; the two-core clean-clone run recorded in the README
+   * - C11
+     - From a checkout whose path holds capital letters the event-driven controller cannot start, because ngspice lowercases the d_cosim model card and the Icarus image is then not found.
+     - serious
+     - The bench runner links the image into the run folder and names it there in lower case, as signoff does for the decks that it runs itself.
+     - ``make capital_path`` (part of ``make test``), which runs a short whole-circuit bench as a deck and through the runner from a copy of the tree under ``Checkout/SLIPH``

@@ -120,11 +120,12 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | Command | What it does |
 |---|---|
 | `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
-| `make test` | builds everything from source, runs the Tcl tests and `make capital_path`, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make test` | builds everything from source, runs the Tcl tests and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
 | `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
 | `make capital_path` | copies the built tree under a folder with capitals and runs a 3 us whole-circuit bench there, as a deck and through `scripts/trimmed.tcl`, failing if the event-driven controller does not leave reset (part of `make test`) |
 | `make layout` | draws the ZCD with Magic into `build/layout/sliph_zcd.gds` |
 | `make picture` | renders that layout to `doc/zcd_layout.png` with KLayout |
+| `make cost` | prints the simulator CPU minutes of every bench of the last sign-off run at each corner, and their sum, from the line that each deck and tester run writes at its end |
 | `make rows` | prints every row of the last sign-off run at each corner as a Markdown table |
 | `make crossings` | runs the block benches at the crossings of the operating ranges (outside CI, see `doc/corners.rst`) |
 | `signoff sim signoff/sliph.toml BENCH --corner tt` | runs one bench at one corner |
