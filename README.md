@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script (whose tests were run alone), and one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`. After that refactor the flip bench at tt from 3.3 V gave the same figures, and the convert bench at tt and the reset bench at fast started from the same operating point. The system and flip_pair decks were flattened and checked, but not run to their end. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. No clean-clone run of the present tree has finished yet. The figures that were rerun on it one bench at a time are given in the design notes (Tester trim cost, Sign-off run cost, Run time of the flip pair, convert and ramp benches). The tester's trim picks the same codes as before in every run compared, and the system bench at tt and slow gave the same power, flips, converts and node range in a two-core clean-clone run of 13ae870 that was stopped before its end. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -52,6 +52,10 @@ The figures below come from one run of `.ci/run` (`make test`, so `signoff run` 
 | Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
 
 The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (node ranges, clamp, reset, supply ramp, level latch, pulse start current, dead time, power-up, flip timeout, ZCD recovery) are in `signoff/sliph.toml`, the specification's rows in `signoff/sliph.limits.toml`, copied from the locked file. Every row that fails stands in `signoff/pending` with its reason and best figure, and `make test` prints that list. The crossings of the operating ranges (fast and hot at low supply, slow transistors with fast passives and the reverse) were run outside CI and are recorded in `doc/corners.rst`.
+
+### Run cost
+
+A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run and picks each code by interpolating its bank and bracketing the target (a trim of the nominal die takes 7 tester runs at tt against 8, and each run about a fifth less CPU), and the on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. A two-core clean-clone run of the present tree has not been completed, so the two-core wall time is not known yet (open item `ci_two_cores`).
 
 ### Every row
 
