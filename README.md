@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. No clean-clone run of the present tree has finished yet. The figures that were rerun on it one bench at a time are given in the design notes (Tester trim cost, Sign-off run cost, Run time of the flip pair, convert and ramp benches). The tester's trim picks the same codes as before in every run compared, and the system bench at tt and slow gave the same power, flips, converts and node range in a two-core clean-clone run of 13ae870 that was stopped before its end. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents and the open list) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -55,11 +55,11 @@ The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (no
 
 ### Run cost
 
-A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run and picks each code by interpolating its bank and bracketing the target (a trim of the nominal die takes 7 tester runs at tt against 8, and each run about a fifth less CPU), and the on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. A two-core clean-clone run of the present tree has not been completed, so the two-core wall time is not known yet (open item `ci_two_cores`).
+A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run and picks each code by interpolating its bank and bracketing the target (a trim of the nominal die takes 7 tester runs at tt against 8, and each run about a fifth less CPU), and the on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. The clean-clone run of 13ae870 restricted to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, so `nproc` read 6) took 1 hour 44 minutes of wall time and 607 CPU minutes (user and system, of which 603 in ngspice by `make cost`), with the system bench at 73, 62 and 84 CPU minutes and the trim bench's 20 samples at 84. For its first 48 minutes a second clean-clone run on cores 0 and 1 shared the machine, and the four-period run took more than twice the analysis time of the CI run of e6a89f4 with the same figures, for a cause not found. The two-core run was stopped unfinished, so the two-core and eight-core wall times of the present tree are not known yet (open items `system_cpu` and `ci_two_cores`).
 
 ### Every row
 
-The table below lists every row of `signoff/sliph.toml` at each corner and operating point, with the worst value of a mismatch row's samples as signoff judges it. It was written by `make rows` (`scripts/row_table.tcl`) from the same run's `values.csv`. "Netlist" is signoff's own label, which reads schematic for every row, although the run's netlists of the system, flip, convert, flip_pair, reset, powerup, quiescent, ramp, trim and zcd benches hold the ZCD as extracted by Magic (their `cells.spice` says so), so for those rows the ZCD is extracted and every other block is a schematic. This stands in the open items as `netlist_label`.
+The table below lists every row of `signoff/sliph.toml` at each corner and operating point, with the worst value of a mismatch row's samples as signoff judges it. It was written by `make rows` (`scripts/row_table.tcl`) from the `values.csv` of a clean-clone run of 13ae870 on six cores (see Run cost). "Netlist" is signoff's own label, which reads schematic for every row, although the run's netlists of the system, flip, convert, flip_pair, reset, powerup, quiescent, ramp, trim and zcd benches hold the ZCD as extracted by Magic (their `cells.spice` says so), so for those rows the ZCD is extracted and every other block is a schematic. This stands in the open items as `netlist_label`.
 
 | Row | At | Limit | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -68,8 +68,8 @@ The table below lists every row of `signoff/sliph.toml` at each corner and opera
 | power_stretch |  | at least 10 | 14.25 |  |  | uW | schematic |
 | flip_efficiency | vflip=2.0 | at least 0.70 | 0.9213 | 0.9082 | 0.9233 |  | schematic |
 | flip_efficiency | vflip=3.3 | at least 0.70 | 0.8968 | 0.8804 | 0.9081 |  | schematic |
-| convert_efficiency |  | at least 70 | 89.86 | 91.71 | 84.66 | % | schematic |
-| zcd_error | 3sigma of 20 samples | at most 10 | 5.151 |  |  | % of half resonance period | schematic |
+| convert_efficiency |  | at least 70 | 89.73 | 91.79 | 84.64 | % | schematic |
+| zcd_error | 3sigma of 20 samples | at most 10 | 5.105 |  |  | % of half resonance period | schematic |
 | zcd_untrimmed | 3sigma of 20 samples | at most 10 | 6.051 |  |  | % of half resonance period | schematic |
 | peak_lag | 3sigma of 20 samples | at most 15 | 14.2 |  |  | % of half vibration period | schematic |
 | quiescent |  | at most 1 | 0.3933 |  |  | uW | schematic |
@@ -83,9 +83,9 @@ The table below lists every row of `signoff/sliph.toml` at each corner and opera
 | node_low_flip | vflip=2.0 | at least -0.7 | -0.1854 | -0.2082 | -0.1651 | V | schematic |
 | node_low_flip | vflip=3.3 | at least -0.7 | -0.1883 | -0.212 | -0.1701 | V | schematic |
 | node_high_convert |  | at most 5.0 | 4.335 | 4.035 | 4.629 | V | schematic |
-| node_low_convert |  | at least -0.7 | -0.3107 | -0.3492 | -0.2565 | V | schematic |
-| lb_start_convert |  | at most 1.0 | 0.4099 | 0.3772 | 0.4439 | mA | schematic |
-| dead_time_convert |  | at least 1.0 | 6.284 | 13.48 | 3.795 | ns | schematic |
+| node_low_convert |  | at least -0.7 | -0.3104 | -0.3612 | -0.2531 | V | schematic |
+| lb_start_convert |  | at most 1.0 | 0.4103 | 0.3779 | 0.4443 | mA | schematic |
+| dead_time_convert |  | at least 1.0 | 6.286 | 13.47 | 3.795 | ns | schematic |
 | level_latch_clean |  | at most 0 | 0 | 0 | 0 |  | schematic |
 | node_high_timeout | vflip=1.5 zcd_enabled=0 | at most 5.0 | 3.129 | 2.883 | 3.151 | V | schematic |
 | node_high_timeout | vflip=3.7 zcd_enabled=0 | at most 5.0 | 4.288 | 3.603 | 4.39 | V | schematic |
@@ -106,8 +106,8 @@ The table below lists every row of `signoff/sliph.toml` at each corner and opera
 | ramp_sls_gate |  | at most 0.5 | 0.01104 | 0.002841 | 0.01405 | V | schematic |
 | ramp_flip_gate |  | at most 0.5 | 0.002426 | 6.302e-05 | 0.002737 | V | schematic |
 | powerup_flip |  | at most 3 | 2.369 | 2.272 | 2.207 | us | schematic |
-| flip_timeout_min |  | at least 2.4 | 3.188 | 3.507 | 2.903 | us | schematic |
-| zcd_dc_recovery |  | at most 30 | 6.734 | 22.49 | 3.415 | mV | schematic |
+| flip_timeout_min |  | at least 2.4 | 3.187 | 3.506 | 2.904 | us | schematic |
+| zcd_dc_recovery |  | at most 30 | 6.731 | 22.49 | 3.414 | mV | schematic |
 
 The drawn ZCD's own configuration (`signoff/zcd.toml`) judges its DRC, LVS and extraction, its planted layout fault and one row:
 
