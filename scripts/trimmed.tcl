@@ -163,7 +163,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # Codes given as -codes PHASE,TRIM_P,TRIM_N skip the trim
     set given {}
     if {[llength $argv] == 3 && [lindex $argv 0] eq "-codes"} {
-        set given [split [lindex $argv 1] ,]
+        set codeText [lindex $argv 1]
+        set given [split $codeText ,]
         set argv [lrange $argv 2 end]
         set valid [expr {[llength $given] == 3}]
         foreach code $given {
@@ -172,7 +173,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
         }
         if {!$valid} {
-            puts stderr "trimmed: -codes takes three codes from 0 to 15, not [lindex $argv 1]"
+            puts stderr "trimmed: -codes takes three codes from 0 to 15, not $codeText"
             exit 1
         }
     }
