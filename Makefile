@@ -9,8 +9,9 @@ CORES ?= $(shell nproc)
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
+MODEL := model/sliph_harvest.sv model/sliph_parameters.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost
+.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost model model-sweep
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -64,6 +65,23 @@ logic: build/ctrl/sliph_ctrl.spice
 		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/ctrl/sliph_ctrl.v tb/sliph_ctrl_tb.sv
 	vvp -n build/ctrl/tb_gates
 
+# Energy model self-check, then the model at the typical parameters
+# vvp exits 0 when a bench stops early without $fatal, so the verdict line is required too.
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -s sliph_harvest_tb -o build/model/sliph_harvest_tb.vvp $(MODEL) model/sliph_harvest_tb.sv
+	@vvp -n build/model/sliph_harvest_tb.vvp > build/model/self_check.log 2>&1; status=$$?; cat build/model/self_check.log; \
+		test $$status -eq 0 && grep -q "^sliph_harvest_tb: PASSED" build/model/self_check.log || { echo "model: self-check failed"; exit 1; }
+	iverilog -g2012 -s sliph_model -o build/model/sliph_model.vvp $(MODEL) model/sliph_model.sv
+	@vvp -n build/model/sliph_model.vvp +params=model/typical.par > build/model/typical.log 2>&1; status=$$?; cat build/model/typical.log; \
+		test $$status -eq 0 && grep -q "^energy_nj = " build/model/typical.log || { echo "model: typical run failed"; exit 1; }
+
+# Energy per cycle against conversion level and frequency at the typical parameters
+model-sweep:
+	@mkdir -p build/model
+	iverilog -g2012 -s sliph_sweep -o build/model/sliph_sweep.vvp $(MODEL) model/sliph_sweep.sv
+	vvp -n build/model/sliph_sweep.vvp +params=model/typical.par
+
 # Main job: the whole circuit at the typical corner
 system: all
 	signoff sim signoff/sliph.toml system --corner tt
@@ -81,7 +99,7 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(CORES) $$config || exit 1; done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-test: all tests capital_path signoff cost
+test: all tests model capital_path signoff cost
 
 # CPU time of the last sign-off run, each bench at each corner
 # The controller bench and the ZCD's layout fault run no simulator.
