@@ -650,3 +650,104 @@ Attempts that were not kept:
 2. The ``level_latch`` bench runs nine transients at a 0.5 ns ceiling with the controller as transistor cells, and took more than 30 minutes of wall time at tt on the loaded machine. Ending each run 100 ns after the reference run's third pulse would end the runs at about 0.88 us at tt instead of 1.3 us, but at slow the first off-time ends at 0.64 us and the reference run holds no third pulse by 1.0 us, so the window would stay near 1.3 us there, and about 15% of the bench's points would be saved. It was not kept.
 
 ``signoff run signoff/sliph.toml --only faults`` runs the whole spec again as the faults' clean reference (``faults/clean-spec``), so it costs about a whole sign-off run, and a run of it that timed out after 60 minutes left its ngspice processes running after it had ended.
+
+Energy model
+------------
+
+The real-number model (``doc/model.rst``) runs in Icarus alone. Every figure below comes from ``make model``, ``make model-sweep`` or the model run on a parameter file as named, on the tree that carries this section. No ngspice run was made for the model, and the ``system`` bench does not run it yet (open item ``model``).
+
+Each parameter is meant to come from a printed figure of a block bench at the same corner. The typical file takes them from the clean-clone run of 13ae870 where it can.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - Parameter
+     - Printed figure
+     - Typical value
+     - Missing
+   * - ``flip_efficiency``
+     - ``flip.efficiency`` (``flip`` bench at ``vflip`` 3.3)
+     - 0.8968
+     - The steady-state flip starts from the end level, 3.63 V at tt, 3.29 V at slow and 3.97 V at fast, and the row runs only at 2.0 and 3.3 V. A flip run from the corner's end level (``--at vflip=``) is not made.
+   * - ``convert_efficiency_pct``
+     - ``convert.efficiency_pct``
+     - 89.73
+     - Nothing. It is printed at every corner.
+   * - ``end_drop_v``
+     - ``level.trip_ratio_p`` times VBAT, less ``convert.v_end``
+     - 0.066 V, from the convert phase that ended at 3.63 V in attempt 3 of the power row, on an earlier tree
+     - ``convert.v_end`` is printed at every corner but no row keeps it, so the present tree's value is only in the run logs. The ``level`` bench has no row, so CI does not run it.
+   * - ``level_ratio``
+     - ``level.trip_ratio_p``
+     - 1.12, the design ratio
+     - The ``level`` bench is not run by CI (see above).
+   * - ``quiescent_uw``
+     - ``quiescent.power_uw``
+     - 0.3933
+     - The row is judged at tt only, and no slow or fast figure is recorded.
+   * - ``lag_pct``
+     - ``peak.lag_pct`` on the nominal die
+     - 9.4, the 0.21 ms lag behind the 0.85 ms peak of the ``convert`` bench at tt
+     - The row keeps the three-sigma lag of 20 mismatch samples at tt (14.2%), and the nominal die is run at no corner.
+   * - ``rload_mohm``
+     - 4 V over ``level.i_div_p_na`` for the level detector's divider
+     - 77, the divider that the ``peak`` bench hangs on P
+     - The two ZCDs' attenuator paths on P and the power stage leakage from P (``power.leak_na``, 3.7 nA at tt and 105 nA at fast) are not in it. No bench prints the whole DC current into P in charge mode.
+   * - ``cp_nf``, ``ip_ua``, ``rp_kohm``, ``frequency_hz``
+     - the transducer in ``benches/harness.spice``
+     - 12, 20, 600, 224
+     - Nothing.
+   * - ``vbat_v``
+     - the corner's battery voltage (``SIGNOFF_VDD``)
+     - 3.3
+     - Nothing.
+
+The model prints energy per cycle (``energy_nj``) and power (``power_uw``). The ``system`` bench prints ``power_uw`` over its last two periods, so its energy per cycle is that figure over 224 Hz. At tt the model gives 14.99 uW against the system bench's 14.25 uW, 5.2% high. Two parameter files in ``/tmp``, not kept, changed only the battery voltage, the flip efficiency and the conversion efficiency to the slow and fast figures of the same run and kept the typical quiescent power, lag and end drop. They gave 15.56 uW against 14.74 uW at slow (5.6% high) and 13.56 uW against 11.28 uW at fast (20% high). The fast corner's quiescent power, P leakage and flip efficiency from 3.97 V are all unknown, so the cause of the gap there is not found.
+
+The model also gives the level and source phase at which the steady state's flips land, which the ``system`` bench could start from. At tt these are 3.255 V (0.986 VBAT) and -5.1 deg, against the bench's 0.952 VBAT and -15 deg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Icarus stopped with a syntax error at the model's ``always`` block.
+     - The block was named ``solve``, which is a SystemVerilog keyword.
+     - The block is named ``steady_state``.
+   * - The parameter reader did not elaborate ("getc is not a string method").
+     - Icarus 13 has no ``getc`` string method.
+     - The reader indexes the string.
+   * - The self-check called every case's state bits unknown, while they printed as 1 and 10.
+     - Inside a condition, Icarus 13 gives 1 for ``$isunknown`` of a concatenation of known bits. A one-off deck showed ``$isunknown({a, b}) || $isunknown(n)`` true with every bit known, while each call alone was false.
+     - The self-check compares the reduction XOR of the bits with x.
+   * - The first no-conversion case (ηF 0.8, level 1.4 VBAT) had no steady state without a conversion.
+     - Its closed form gives a detected level of 4.91 V, above the 4.62 V conversion level, so CP converts.
+     - The case uses ηF 0.6, which gives 3.63 V.
+
+Each change below was made to a copy of ``model/sliph_harvest.sv`` and run with the self-check, which failed every time. None is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Change
+     - Failed checks
+   * - Energy from CP halved (a stray one half)
+     - 13
+   * - Lag taken before the true peak
+     - 18
+   * - Power made NaN
+     - 11
+   * - ``converts`` left unknown
+     - 6
+   * - Conversion when the detected level is below the conversion level
+     - 48
+   * - End level not stopped at VBAT
+     - 9
+   * - Quiescent energy added instead of taken
+     - 7
+
+``make model`` with the first change also failed as a whole, on a copy of the Makefile, the model and the test cases.

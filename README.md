@@ -124,8 +124,10 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | Command | What it does |
 |---|---|
 | `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
-| `make test` | builds everything from source, runs the Tcl tests and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
+| `make test` | builds everything from source, runs the Tcl tests, `make model` and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
 | `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
+| `make model` | runs the energy model's self-check in Icarus, then the model at the typical parameters (`doc/model.rst`) |
+| `make model-sweep` | prints the model's energy per cycle against conversion level (1.0 to 1.4 VBAT) and vibration frequency (100 to 400 Hz) at the typical parameters |
 | `make capital_path` | copies the built tree under a folder with capitals and runs a 3 us whole-circuit bench there, as a deck and through `scripts/trimmed.tcl`, failing if the event-driven controller does not leave reset (part of `make test`) |
 | `make layout` | draws the ZCD with Magic into `build/layout/sliph_zcd.gds` |
 | `make picture` | renders that layout to `doc/zcd_layout.png` with KLayout |
@@ -142,8 +144,9 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `layout/` | the Magic script that draws the ZCD |
 | `spice/` | the power stage and the top, hand-written SPICE above the leaves |
 | `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbench |
+| `model/` | the real-number energy model in SystemVerilog, its self-check, its sweep and the typical parameter file |
 | `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
 | `benches/` | ngspice benches |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro and the drawn ZCD), the copied specification limits and the open items |
-| `doc/` | the design review table, the design notes and the crossings of the operating ranges |
+| `doc/` | the design review table, the design notes, the crossings of the operating ranges and the energy model |
