@@ -465,7 +465,7 @@ Convert bench
 Tester trim cost
 ----------------
 
-The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench, so its cost is paid 394 times in a CI run. A trim used to take 8 to 11 ngspice runs of four rings each, and each ring re-parsed the netlist with ``reset``. The search and the deck are now cheaper, and neither moves an edge.
+The tester's trim (``scripts/trim.tcl``) runs before every whole-circuit bench that flips and in the ``trim`` bench. In the clean-clone run of 13ae870 it made 351 ngspice runs of four rings each in 47 trims, 180 of the 603 simulator CPU minutes. A trim once took 8 to 11 runs, and each ring re-parsed the netlist with ``reset``. The deck and then the search were made cheaper, and neither moves an edge or changes a code.
 
 The deck parses the circuit, resets it once and then rings both detectors at both amplitudes, setting the preset and enable sources with ``alter``, which needs no ``reset``. The single reset is kept on purpose. With the same 6,100 Newton iterations, the four rings took 30.1 s of CPU after one reset and 40.0 s on the circuit as first loaded (the two decks run side by side at tt), although the parse itself costs only about 1.3 s here. Each ring still ends at 2.9 us. A ring that ended at 2.6 us, about 140 ns after the tank's current zero, cut the accepted time points of a ring from 626 to 566, but an edge more than about 6% of the half period late was then not measured and failed the trim, where the 2.9 us ring measures up to 18.7% late and the search steers away from it, so the shorter ring was not kept. Every ring below gave the same early value with the old and the new deck to the six digits that ngspice prints, which also shows that a mismatch sample keeps its draw.
 
@@ -497,15 +497,68 @@ The deck parses the circuit, resets it once and then rings both detectors at bot
 
 One run of four rings took 42.6 s of CPU with the old deck and 34.2 s with the new one, run side by side at tt (PHASE 6, TRIM 8/8). The table above was made with the deck before the single reset was added, and the tt and sample 2 rows were repeated with the final deck with the same values.
 
-The search measures PHASE at the nominal code 6 first, which also gives the untrimmed figure, and then four codes toward the target. It interpolates the amplitude-independent advance between the two, measures the predicted code, and then walks toward the target until two measured codes bracket it. TRIM starts from the chosen PHASE's run at codes 8/8 and does the same for both detectors in one run a step. A trim fails with the codes and values named when a code saturates (0 or 15), when the confirmation lies more than 1.5 mean steps from its prediction, when no measured pair of codes brackets the target, or when the bank steps against its direction by more than 0.05% over several codes or by more than 1% between neighbours.
+The search measures PHASE at the nominal code 6 with TRIM 8/8 first, which also gives the untrimmed figure. Every later run goes to the code that a slope predicts for the 4% target. The first step takes the bank's known slope, 1.8% a code for PHASE (its mean from code 6 to 10 at tt) and 0.55% a code for TRIM (from code 8 to 12 the TRIM banks move 0.49, 0.58 and 0.67% a code at slow, tt and fast). After that the measured codes give the slope, by interpolation when a measured code lies beyond the target and otherwise by extrapolation over the widest measured span of two or more codes. A span of one code never sets the slope, because two codes that differ in the lowest bit alone can ring alike. The search stops as soon as the closest measured code and its measured neighbour beyond the target bracket it. TRIM starts from the chosen PHASE's run at codes 8/8 and moves both detectors in one run a step, and a detector that is done keeps its code.
+
+On a monotonic bank a wrong known slope costs runs but does not change the code, because the search always ends with the two codes around the target measured and picks the closer one, whatever path led there. Of two codes within 0.05% of each other the one on the target's side is kept, as before.
+
+A trim fails with the codes and values named when:
+
+- a code saturates (0 or 15),
+- an interpolated code lies more than 1.5 steps of its slope from its prediction,
+- a span of two or more codes does not move in the bank's direction,
+- no measured pair of codes brackets the target, or the codes still move after six runs,
+- the bank steps against its direction by more than 0.05%. A step of up to 1% between two codes that differ in the lowest bit alone is printed and passes instead, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
 
 The banks are far from linear in the extracted ZCD, which shaped these rules:
 
-- PH0 does not move the edge at tt (PHASE 7 rings 0.003% earlier than PHASE 6), so steps within 0.05% count as flat, and of two such codes the one on the target's side is kept, as the successive approximation did.
-- At ff PH0 moves the edge the wrong way. At 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, and at 70 C PHASE 11 rings 0.47% earlier than 10. A reversed step of one code up to 1% is printed and passes, and the search then measures both neighbours of the chosen code, because the code behind it can be the closer one.
-- The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%, and at tt the TRIM step of one sample grew from 0.32% a code near 8 to 0.97% near 12. The average slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement.
+- PH0 does not move the edge of the nominal die at tt (PHASE 7 rings 0.003% earlier than PHASE 6), so steps within 0.05% count as flat.
+- PH0 can move the edge the wrong way. At ff and 27 C PHASE 11 rings 0.43% earlier than 10 and 15 0.42% earlier than 14, at ff and 70 C PHASE 11 rings 0.47% earlier than 10, and in 8 of the 20 mismatch samples at tt PHASE 7 rings 0.11 to 0.23% earlier than 6. No other step against a bank was seen, so only a step in the lowest bit may reverse.
+- The steps are uneven elsewhere. At slow PHASE 2 to 3 moves the advance by 0.55% and 3 to 4 by 4.6%. The TRIM banks steepen toward code 15 (TRIM_P of tt sample 16 moves 0.26% a code from 8 to 10 and 0.70% from 10 to 12), and at slow TRIM 14 fails outright with the edge 98.9% early. The slope therefore cannot show that a neighbour is farther, so the target is always bracketed by measurement. An interpolation toward a ring that failed outright would creep one code a run, so the known slope replaces any interpolation that would move only one code.
 
-The search was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones. The tt row and both samples were repeated with the final script and deck, with the same figures and 5.628% and 4.896% for the two rows over the two samples, as before. The other rows ran before the deck's single reset was added, and fast at 27 C and the crossings also before ties within 0.05% were allowed, and no such tie decided their codes.
+The search was checked by replaying the 47 trims of the clean-clone run of 13ae870, which kept every tester deck and log (``build/signoff/sliph/spec/BENCH/CASE/trim_N.sp`` and ``trim_N.log``): the 20 samples of the ``trim`` bench and the 27 tester trims of the ``flip``, ``flip_pair``, ``reset``, ``powerup`` and ``system`` benches, 351 runs in all. A scratch replay script outside the project ran ``trim::run`` and answered each code triple from the case's own logs. It ran ngspice only for a triple that the case never measured, on a deck from ``trim::deck`` with the case's ``header_tester.spice`` (or ``header.spice``) and ``cells.spice``, with the run's ``.spiceinit`` and one run at a time on one core. A repeat of one kept triple (tt sample 1, PHASE 7, TRIM 10/10) gave the kept four rings to all six printed digits, so kept and new rings can be mixed. The replay of the present search repeats every run of each log in order. The new search's codes and figures were compared with the printed ones, and the untrimmed figure of the whole-circuit benches, which they do not print, with the present search's replay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Trims
+     - Runs before (PHASE, TRIM)
+     - Runs after (PHASE, TRIM)
+     - Codes and figures, before and after
+   * - ``trim`` bench, 20 samples at tt
+     - 144 (86, 58), 6 to 8 a trim
+     - 105 (66, 39), 3 to 6 a trim
+     - the same in every sample
+   * - whole circuit at tt, 9 benches
+     - 63 (36, 27), 7 a trim
+     - 45 (27, 18), 5 a trim
+     - PHASE 7, TRIM 9/9, 4.051%, untrimmed 4.067%
+   * - whole circuit at slow, 9 benches
+     - 63 (36, 27), 7 a trim
+     - 45 (27, 18), 5 a trim
+     - PHASE 4, TRIM 13/13, 4.477%, untrimmed 100%
+   * - whole circuit at fast, 9 benches
+     - 81 (63, 18), 9 a trim
+     - 54 (36, 18), 6 a trim
+     - PHASE 14, TRIM 12/12, 4.328%, untrimmed 11.330%
+   * - all 47 trims
+     - 351
+     - 249
+     - the same in every trim
+
+The new runs are, for the nominal die, PHASE 6, 7 and 8 then TRIM 9/9 and 10/10 at tt, PHASE 6, 3 and 4 then TRIM 13/13 and 14/14 at slow, and PHASE 6, 11, 13 and 14 then TRIM 13/13 and 12/12 at fast. The replay made 23 ngspice runs for triples never measured. Eleven of them lie on the final search's path (tt samples 3, 9, 10, 11, 14, 16, 17 and 20, for instance PHASE 7 with TRIM 10/7, 12/8 and 11/8 in sample 16), and the other 12 belong to the first attempt below.
+
+Attempts on the way, each replayed on the same rings:
+
+1. The PHASE code that differs from the chosen one in the lowest bit was measured whenever it lay behind the chosen code, so that a reversed PH0 step next to the choice could never be missed. It changed tt sample 2 from PHASE 6 to 7, because PHASE 7 rings at 4.068% against 3.914% at code 6 and is the closer code, which the present search never measured (it measured codes 6, 2 and 5). The trimmed error would have read 4.466% against 4.338%. The rule also added a run at slow (PHASE 5) and at fast (PHASE 15). It was dropped, because the codes must stay those of the present search. Both searches therefore only guard a reversed step that they meet. The new search no longer meets the one at fast, since it measures PHASE 11, 13 and 14 and not 10 or 15, and still chooses 14, where 15 rings at 4.219% against 3.796% at 14 (0.219 and 0.204 from the target).
+2. Every code predicted from a measured slope was confirmed against 1.5 steps of that slope. This failed tt sample 16, whose TRIM_P extrapolated from codes 8 and 10 (0.26% a code) to code 12 read 5.008% against 4.123% predicted, where the present search passes. Only interpolated codes are confirmed now. No interpolation in the replay moved more than one code, so the replay made no confirmation, and the rule is covered by a test case only.
+3. Without the known slope taking over from a one-code interpolation, a known TRIM slope of 0.45% a code sent the first step at slow to TRIM 14, which fails outright, and the search then walked up from code 8 one run at a time (9 runs for the whole trim against 5). At 0.40% a code or less the slow trims failed after six runs. These figures come from a replay in which the rings of codes never measured were interpolated from measured codes, which was used only to explore.
+
+With the override, that exploratory replay gave 249 to 303 runs for known slopes from 0.3 to 0.8% a code for TRIM and 1.3 to 2.3% a code for PHASE, always with the same codes. The values used, 0.55 and 1.8, gave the fewest (PHASE at 1.3 gave as few), and they were chosen on these 47 trims.
+
+At the 30.8 s of CPU that a tester run took on average in the clean-clone run (180 minutes for 351 runs, on a machine shared with a second run), the 102 runs saved are about 52 CPU minutes of the 180, an estimate that no CI run has checked. The search cannot go below about three PHASE runs at tt, because code 6 gives the untrimmed figure, codes 6 and 7 ring alike, and code 8 must bracket the target.
+
+The search before this one took a probe four codes toward the target, measured the interpolated code to confirm it, and then walked until two measured codes bracketed the target. It was checked against the successive approximation on the same runs (``signoff sim signoff/sliph.toml trim --corner CORNER``, with ``--samples 2`` for the two mismatch samples, and the tester's 27 C trim of the whole-circuit benches run alone on the corner's header). The codes and figures below are the printed ones.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +566,7 @@ The search was checked against the successive approximation on the same runs (``
 
    * - Run
      - Successive approximation: PHASE, TRIM_P/TRIM_N, error, untrimmed, runs
-     - New search
+     - Interpolating search
    * - tt
      - 7, 9/9, 4.051%, 4.067%, 8 runs
      - 7, 9/9, 4.051%, 4.067%, 7 runs
@@ -539,11 +592,9 @@ The search was checked against the successive approximation on the same runs (``
      - no PHASE code (open item ``crossing_trim``)
      - fails after 3 runs, PHASE 15 gives 12.410% against 4.709% predicted
 
-The trim bench at fast fails with either search, because at 70 C on the ff process the amplitude-independent advance stays above the 4% target at every PHASE code (4.044% at code 14, the lowest). The whole-circuit benches trim at 27 C, where both searches choose PHASE 14.
+The trim bench at fast fails with either of those searches, because at 70 C on the ff process the amplitude-independent advance stays above the 4% target at every PHASE code (4.044% at code 14, the lowest). The whole-circuit benches trim at 27 C, where both choose PHASE 14.
 
-Over the five runs that both searches finished (tt, both samples, slow, and fast at 27 C) the trims took 42 ngspice runs before and 35 after, so at 42.6 and 34.2 s a run the CPU of a trim falls by about a third, from about 6 to about 4 minutes. The 394 trim runs of the last CI run took about 124 CPU minutes, and with a sixth fewer runs, each a fifth cheaper, they would take about 83, an estimate that no CI run has checked. The search cannot reach two or three runs a code, because the banks need the target bracketed by measurement and PHASE 6 and 7 ring alike at tt.
-
-Not run: the ``trim`` bench with its 20 mismatch samples (two were run, which match the old search exactly), any whole-circuit bench after the change (their trim was run alone at fast, 27 C, through ``scripts/trimmed.tcl``'s header), and the crossings beyond their trim at 27 C. The tests in ``tests/trim.test`` and ``tests/trimmed.test`` pass. One case was adapted, because it checked the old order of runs: the untrimmed die is now measured at PHASE 6 in the first run, not the fifth.
+Not run: no sign-off and no bench after this change. The ``trim`` bench, the whole-circuit benches and the crossings were not run with the new search. The crossings and the ``trim`` bench at fast and 70 C are not in the replayed run, so their failures (last table) may now read differently. ``tclsh tests/trim.test`` and ``tclsh tests/trimmed.test`` pass. The cases that listed the runs of the old search now list those of the new one with the same chosen codes, the failures of a flat and a wrongly signed bank name the codes that the new search measures, and new cases cover a wrong known slope, a ring that fails outright and a key that is done while the other walks.
 
 Run time of the flip pair, convert and ramp benches
 ---------------------------------------------------

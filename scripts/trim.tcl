@@ -3,15 +3,16 @@
 # The script stands in for a production tester. It rings a known LC tank
 # (47 uH, 12 nF, 6 ohm) through both detectors of one die, compares each ZC
 # edge with the tank's own current zero and picks the shared PHASE code, then
-# TRIM_P and TRIM_N, each by interpolating its bank and bracketing the target.
+# TRIM_P and TRIM_N, each by stepping along its bank and bracketing the target.
 
 namespace eval trim {
     variable target 4.0
     variable nominalPhase 6
     variable nominalTrim 8
-    variable span 4
+    # mean slopes a code, PHASE 6 to 10 at tt and TRIM 8 to 12 between slow and tt
+    variable bankSlope {phase 1.8 zcp 0.55 zcn 0.55}
     variable farLimit 1.5
-    variable neighbourLimit 4
+    variable runLimit 6
     variable flatLimit 0.05
     variable reversalLimit 1.0
     variable amplitudes {2.0 4.8}
@@ -27,14 +28,13 @@ namespace eval trim {
 # measure is a command prefix taking a dict of key -> code and returning a
 # dict of key -> value. direction is +1 when the value rises with the code.
 # seen holds one measured point per key, key -> {code value}, and a key
-# without one is measured at the mid code first. A second point span codes
-# toward the target gives the bank's mean slope, the interpolated code is
-# measured to confirm it, and codes beyond it are measured until two
-# measured codes bracket the target.
+# without one is measured at the mid code first. Each run goes to the code
+# that a slope predicts for the target, the bank's known slope until measured
+# codes give one, and the search stops once the closest code and a measured
+# code beyond it bracket the target.
 proc trim::search {measure keys direction target {seen {}}} {
-    variable span
+    variable runLimit
     variable farLimit
-    variable neighbourLimit
     variable reversed {}
 
     # first point at the mid code
@@ -51,65 +51,39 @@ proc trim::search {measure keys direction target {seen {}}} {
         set seen [measureInto $measure $keys $request $seen $target]
     }
 
-    # second point toward the target
-    set request {}
-    foreach key $keys {
-        lassign [dict get $seen $key] code value
-        set toward [expr {($target - $value) * $direction >= 0 ? 1 : -1}]
-        dict set request $key [clampCode [expr {$code + $toward * $span}]]
-    }
-    set seen [measureInto $measure $keys $request $seen $target]
-
-    # interpolate to the target
-    set request {}
-    set slopes {}
-    set predictions {}
-    foreach key $keys {
-        checkMonotonic $key [dict get $seen $key] $direction
-        lassign [dict get $seen $key] codeA valueA codeB valueB
-        set slope [expr {double($valueB - $valueA) / ($codeB - $codeA)}]
-        if {$slope * $direction <= 0} {
-            error [format "%s bank does not move: code %d gives %.3f and code %d gives %.3f" \
-                $key $codeA $valueA $codeB $valueB]
-        }
-        dict set slopes $key $slope
-        set code [clampCode [expr {round($codeA + ($target - $valueA) / $slope)}]]
-        if {![dict exists $seen $key $code]} {
-            dict set request $key $code
-            dict set predictions $key [list $code [expr {$valueA + $slope * ($code - $codeA)}]]
-        }
-    }
-
-    # confirm the predicted codes
-    if {[dict size $request] > 0} {
-        set seen [measureInto $measure $keys $request $seen $target]
-        dict for {key prediction} $predictions {
-            lassign $prediction code expected
-            set value [dict get $seen $key $code]
-            set slope [dict get $slopes $key]
-            if {abs($value - $expected) > $farLimit * abs($slope)} {
-                error [format "%s code %d gives %.3f, far from the %.3f predicted from %s" \
-                    $key $code $value $expected [pointList [dict get $seen $key]]]
-            }
-            checkMonotonic $key [dict get $seen $key] $direction
-        }
-    }
-
-    # bracket the target, and close in on a reversed step
-    for {set round 0} {1} {incr round} {
+    for {set run 0} {1} {incr run} {
+        # pick the next code of each key
         set request {}
+        set predictions {}
         foreach key $keys {
-            set next [nextCode $key [dict get $seen $key] $direction $target]
-            if {$next ne ""} {
-                dict set request $key $next
+            set points [dict get $seen $key]
+            lassign [nextCode $key $points $direction $target] next open
+            if {$next eq ""} continue
+            set expected ""
+            if {$open} {
+                lassign [jumpCode $key $points $direction $target $next] next expected slope
+            }
+            dict set request $key $next
+            if {$expected ne ""} {
+                dict set predictions $key [list $next $expected $slope]
             }
         }
         if {[dict size $request] == 0} break
-        if {$round == $neighbourLimit} {
-            error "codes still moving after $neighbourLimit neighbour runs: [dict keys $request]"
+        if {$run == $runLimit} {
+            error "codes still moving after $runLimit runs: [dict keys $request]"
         }
         set seen [measureInto $measure $keys $request $seen $target]
+
+        # confirm interpolated codes
         foreach key [dict keys $request] {
+            if {[dict exists $predictions $key]} {
+                lassign [dict get $predictions $key] code expected slope
+                set value [dict get $seen $key $code]
+                if {abs($value - $expected) > $farLimit * abs($slope)} {
+                    error [format "%s code %d gives %.3f, far from the %.3f predicted from %s" \
+                        $key $code $value $expected [pointList [dict get $seen $key]]]
+                }
+            }
             checkMonotonic $key [dict get $seen $key] $direction
         }
     }
@@ -127,6 +101,78 @@ proc trim::search {measure keys direction target {seen {}}} {
         dict set result $key [list $chosen [dict get $points $chosen]]
     }
     return $result
+}
+
+# Code to measure in place of a one-code step toward the target
+#
+# Returns {code expected slope}, where expected is empty unless the code was
+# interpolated and must be confirmed. The code is interpolated between the
+# closest code and a measured code beyond the target, and otherwise
+# extrapolated over the widest measured span. While no measured code is two
+# or more away, the bank's known slope is used, because two codes that differ
+# in the lowest bit alone can ring alike. The known slope also replaces an
+# interpolation that would only walk one code, because a ring that fails
+# outright (98.9% early at TRIM 14 at slow) flattens the interpolation.
+proc trim::jumpCode {key points direction target next} {
+    variable bankSlope
+    set code [closest $points $target $direction]
+    set step [expr {$next > $code ? 1 : -1}]
+    set value [dict get $points $code]
+    set known [expr {$direction * [dict get $bankSlope $key]}]
+
+    # find the first measured code past the open one
+    set limit ""
+    for {set other [expr {$next + $step}]} {$other >= 0 && $other <= 15} {incr other $step} {
+        if {[dict exists $points $other]} {
+            set limit $other
+            break
+        }
+    }
+
+    # take the slope to the code beyond the target, or over the widest span
+    set kind known
+    set slope $known
+    if {$limit ne "" && ([dict get $points $limit] - $target) * ($value - $target) < 0} {
+        set slope [expr {double([dict get $points $limit] - $value) / ($limit - $code)}]
+        set kind interpolated
+    } else {
+        set far $code
+        dict for {other otherValue} $points {
+            if {abs($other - $code) > abs($far - $code)} {
+                set far $other
+            }
+        }
+        if {abs($far - $code) >= 2} {
+            set slope [expr {double([dict get $points $far] - $value) / ($far - $code)}]
+            if {$slope * $direction <= 0} {
+                lassign [lsort -integer [list $code $far]] low high
+                error [format "%s bank does not move: code %d gives %.3f and code %d gives %.3f" \
+                    $key $low [dict get $points $low] $high [dict get $points $high]]
+            }
+            set kind extrapolated
+        }
+    }
+
+    # step whole codes toward the target, short of the measured code
+    set codes [expr {round(($target - $value) / $slope * $step)}]
+    if {$kind eq "interpolated" && $codes <= 1} {
+        set knownCodes [expr {round(($target - $value) / $known * $step)}]
+        if {$knownCodes > $codes} {
+            set codes $knownCodes
+            set kind known
+        }
+    }
+    set predicted [clampCode [expr {$code + $step * $codes}]]
+    if {$limit ne "" && ($predicted - $limit) * $step >= 0} {
+        set predicted [expr {$limit - $step}]
+    }
+    if {($predicted - $next) * $step <= 0} {
+        return [list $next {} {}]
+    }
+    if {$kind ne "interpolated"} {
+        return [list $predicted {} {}]
+    }
+    list $predicted [expr {$value + $slope * ($predicted - $code)}] $slope
 }
 
 proc trim::clampCode {code} {
@@ -220,33 +266,36 @@ proc trim::bracketCode {points code direction target} {
 
 # Next code to measure, or nothing once the choice is settled
 #
-# The target must lie between the closest code and a measured code beyond
-# it. After a reversed step both neighbours of the closest code are measured
-# too, because the code behind it can then be the closer one.
+# Returns {code open}, where open is 1 for the first unmeasured code on the
+# way to the target. The target must lie between the closest code and a
+# measured code beyond it. After a reversed step both neighbours of the
+# closest code are measured too, because the code behind it can then be the
+# closer one.
 proc trim::nextCode {key points direction target} {
     variable reversed
     set code [closest $points $target $direction]
     lassign [walk $points $code $direction $target] kind next
     if {$kind eq "open"} {
-        return $next
+        return [list $next 1]
     }
     if {$kind eq "bracket" && [dict exists $reversed $key]} {
         foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
             if {$neighbour >= 0 && $neighbour <= 15 && ![dict exists $points $neighbour]} {
-                return $neighbour
+                return [list $neighbour 0]
             }
         }
     }
-    return ""
+    return {}
 }
 
 # Fail on a step against the bank's direction
 #
 # A step within flatLimit counts as flat, because PH0 moves the extracted
 # ZCD's edge by less than 0.01% at tt, so codes 6 and 7 ring alike. At ff
-# PH0 moves it the wrong way by about 0.45%, so a reversed step of one code
-# up to reversalLimit is reported and passes, and the search then measures
-# around the chosen code. Any other step against the bank fails.
+# PH0 moves it the wrong way by about 0.45%, so a reversed step up to
+# reversalLimit between two codes that differ in the lowest bit alone is
+# reported and passes, and the search then measures around the chosen code.
+# Any other step against the bank fails.
 proc trim::checkMonotonic {key points direction} {
     variable flatLimit
     variable reversalLimit
@@ -257,7 +306,7 @@ proc trim::checkMonotonic {key points direction} {
         set highValue [dict get $points $high]
         set against [expr {-$direction * ($highValue - $lowValue)}]
         if {$against <= $flatLimit} continue
-        if {$high - $low == 1 && $against <= $reversalLimit} {
+        if {$high == ($low | 1) && $high != $low && $against <= $reversalLimit} {
             if {![dict exists $reversed $key $low]} {
                 puts [format "trim: %s code %d to %d steps %.3f%% against the bank" $key $low $high $against]
                 dict set reversed $key $low $against

@@ -42,12 +42,12 @@ test search-falling {falling value, best code 7 as for PHASE} -body {
 } -result {phase 7}
 
 test search-lockstep {two detectors with different answers share the runs} -body {
-    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); both
-    # neighbours are measured by the fourth run, so no fifth run is made
+    # zcp is 4 + 0.5 * (code - 5.2), zcn is 4 + 0.5 * (code - 10.9); the known
+    # slope takes them to 5 and 11, and one more run brackets both
     set ::calls 0
     set codes [codesOf [trim::search [list fakeLine {zcp {1.4 0.5} zcn {-1.45 0.5}} ::calls] {zcp zcn} 1 4.0]]
     list $codes $::calls
-} -result {{zcp 5 zcn 11} 4}
+} -result {{zcp 5 zcn 11} 3}
 
 test search-upper-neighbour {picks code + 1 when it is closer} -body {
     # values 3.0 at code 6 and 4.2 at code 7: the target lies nearer code 7
@@ -118,44 +118,45 @@ proc fakeBank {banks request} {
     return $result
 }
 
-test linear-rising {a rising bank is interpolated, confirmed and bracketed} -body {
-    # 4 + 0.8 * (code - 10.3): 8, then 12, then the predicted 10 and its neighbour 11
+test linear-rising {a rising bank is reached with the known slope and bracketed} -body {
+    # 4 + 0.8 * (code - 10.3): 8 reads 2.16, so 0.55 a code leads to 11, then 10
     set ::requests {}
     set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8}}] {zcp} 1 4.0]]
     list $codes $::requests
-} -result {{zcp 10} {{zcp 8} {zcp 12} {zcp 10} {zcp 11}}}
+} -result {{zcp 10} {{zcp 8} {zcp 11} {zcp 10}}}
 
 test linear-falling {a falling bank from a given first point} -body {
-    # 4 - 1.6 * (code - 8.7): 8.32 seen at 6 gives 10 next, then 9 and 8
+    # 4 - 1.6 * (code - 8.7): 8.32 seen at 6 gives 8 next, whose slope leads to 9
     set ::requests {}
     set result [trim::search [list fakeBank {phase {17.92 -1.6}}] {phase} -1 4.0 {phase {6 8.32}}]
     list [codesOf $result] $::requests
-} -result {{phase 9} {{phase 10} {phase 9} {phase 8}}}
+} -result {{phase 9} {{phase 8} {phase 9}}}
 
-test linear-neighbour {a confirmation that leaves the neighbour closer measures it} -body {
-    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 4.1
+test linear-neighbour {a step that falls short measures the closer neighbour} -body {
+    # 2.8 at 8, code 10 reads 3.6 and 11 reads 4.1
     set ::requests {}
     set codes [codesOf [trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 4.1}}}] {zcp} 1 4.0]]
     list $codes $::requests
-} -result {{zcp 11} {{zcp 8} {zcp 12} {zcp 10} {zcp 11}}}
+} -result {{zcp 11} {{zcp 8} {zcp 10} {zcp 11}}}
 
-test linear-lockstep {a key that is done stays at its code while the other is confirmed} -body {
-    # zcn is predicted at 12, already measured, so it waits while zcp is confirmed
+test linear-lockstep {a key that is done stays at its code while the other walks} -body {
+    # zcn reads 3.7 at 8 and 4.1 at 9, so it is done after the second run
     set ::requests {}
-    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8} zcn {-0.72 0.4}}] {zcp zcn} 1 4.0]]
+    set codes [codesOf [trim::search [list fakeBank {zcp {-4.24 0.8} zcn {0.5 0.4}}] {zcp zcn} 1 4.0]]
     list $codes $::requests
-} -result {{zcp 10 zcn 12} {{zcp 8 zcn 8} {zcp 12 zcn 12} {zcp 10 zcn 12} {zcp 11 zcn 11}}}
+} -result {{zcp 10 zcn 9} {{zcp 8 zcn 8} {zcp 11 zcn 9} {zcp 10 zcn 9}}}
 
 test bank-wrong-sign {a bank that moves against its direction fails} -body {
+    # 8 to 9 differs in the lowest bit alone and passes as a reversed step
     trim::search [list fakeBank {zcp {6.0 -0.3}}] {zcp} 1 4.0
-} -returnCodes error -result {zcp bank not monotonic: code 8 gives 3.600 and code 12 gives 2.400}
+} -returnCodes error -result {zcp bank not monotonic: code 9 gives 3.300 and code 10 gives 3.000}
 
 test bank-flat {a bank that does not move fails} -body {
     trim::search [list fakeBank {zcp {3.0 0.0}}] {zcp} 1 4.0
-} -returnCodes error -result {zcp bank does not move: code 8 gives 3.000 and code 12 gives 3.000}
+} -returnCodes error -result {zcp bank does not move: code 8 gives 3.000 and code 10 gives 3.000}
 
-test bank-not-monotonic {a neighbour far below the confirmed code fails} -body {
-    # line through 2.8 at 8 and 4.8 at 12, code 10 reads 3.6 and 11 reads 2.4
+test bank-not-monotonic {a step far against the bank fails} -body {
+    # 2.8 at 8, code 10 reads 3.6 and 11 reads 2.4
     trim::search [list fakeBank {zcp {-1.2 0.5 {10 3.6 11 2.4}}}] {zcp} 1 4.0
 } -returnCodes error -result {zcp bank not monotonic: code 10 gives 3.600 and code 11 gives 2.400}
 
@@ -164,12 +165,12 @@ test bank-flat-pair {of two codes that ring alike, as PHASE 6 and 7 at tt, the l
     set ::requests {}
     set result [trim::search [list fakeBank {phase {15.34 -1.8 {7 4.53}}}] {phase} -1 4.0 {phase {6 4.54}}]
     list [codesOf $result] $::requests
-} -result {{phase 7} {{phase 10} {phase 7} {phase 8}}}
+} -result {{phase 7} {{phase 7} {phase 8}}}
 
 test bank-top-reversed {code 15 earlier than code 14 fails, as seen at slow_fast_rc} -body {
     # PHASE falls 1.0 a code, 14 reads 4.8 and leaves 15 to try, which reads 5.0
     trim::search [list fakeBank {phase {18.2 -1.0 {14 4.8 15 5.0}}}] {phase} -1 4.0 {phase {6 12.2}}
-} -returnCodes error -result {phase cannot reach the target: code 6 12.200, code 10 8.200, code 14 4.800, code 15 5.000}
+} -returnCodes error -result {phase cannot reach the target: code 6 12.200, code 11 7.200, code 14 4.800, code 15 5.000}
 
 test bank-ph0-reversed {odd codes 0.45 earlier than the even code below, as at ff} -body {
     # the closest code is 13, behind 12, so both neighbours are measured
@@ -177,19 +178,41 @@ test bank-ph0-reversed {odd codes 0.45 earlier than the even code below, as at f
     set bank {phase {24.0 -1.8 {11 6.45 13 2.85}}}
     set result [trim::search [list fakeBank $bank] {phase} -1 4.0 {phase {6 13.2}}]
     list [codesOf $result] $::requests
-} -result {{phase 13} {{phase 10} {phase 11} {phase 12} {phase 13} {phase 14}}}
+} -result {{phase 13} {{phase 11} {phase 13} {phase 12} {phase 14}}}
 
 test bank-beyond-15 {a target past code 15 fails, as seen at fast_low} -body {
     trim::search [list fakeBank {phase {23.5 -1.3}}] {phase} -1 4.0 {phase {6 15.7}}
-} -returnCodes error -result {phase gives code 6 15.700, code 10 10.500, code 15 4.000, so its code saturated at 15}
+} -returnCodes error -result {phase gives code 6 15.700, code 12 7.900, code 15 4.000, so its code saturated at 15}
+
+test prior-wrong {a known slope far from the bank's costs one run} -setup {
+    set saved $trim::bankSlope
+} -body {
+    # 2.95 + 0.2 * (code - 8): 0.55 a code stops at 10, 0.2 a code goes to 13 at once
+    set ::requests {}
+    set codes [codesOf [trim::search [list fakeBank {zcp {1.35 0.2}}] {zcp} 1 4.0]]
+    set wrong $::requests
+    dict set trim::bankSlope zcp 0.2
+    set ::requests {}
+    trim::search [list fakeBank {zcp {1.35 0.2}}] {zcp} 1 4.0
+    list $codes $wrong $::requests
+} -cleanup {
+    set trim::bankSlope $saved
+} -result {{zcp 13} {{zcp 8} {zcp 10} {zcp 13} {zcp 14}} {{zcp 8} {zcp 13} {zcp 14}}}
+
+test ring-failed {a ring that fails outright beyond the target costs no walk} -body {
+    # 0.96 at 8 and 0.42 a code, but code 14 reads 98.9 as at slow
+    set ::requests {}
+    set codes [codesOf [trim::search [list fakeBank {zcp {-2.4 0.42 {14 98.9}}}] {zcp} 1 4.0]]
+    list $codes $::requests
+} -result {{zcp 13} {{zcp 8} {zcp 14} {zcp 13}}}
 
 test confirmation-far {a confirmation far from the prediction fails} -body {
-    # line through 2.8 at 8 and 4.8 at 12 predicts 3.8 at code 10, which reads 4.7
-    trim::search [list fakeBank {zcp {-1.2 0.5 {10 4.7}}}] {zcp} 1 4.0
-} -returnCodes error -result {zcp code 10 gives 4.700, far from the 3.800 predicted from code 8 2.800, code 10 4.700, code 12 4.800}
+    # 8 and 10 lead to 15, and 10 to 15 predicts 4.0 at code 12, which reads 5.0
+    trim::search [list fakeBank {zcp {3.0 0.0 {10 3.2 12 5.0 15 5.2}}}] {zcp} 1 4.0
+} -returnCodes error -result {zcp code 12 gives 5.000, far from the 4.000 predicted from code 8 3.000, code 10 3.200, code 12 5.000, code 15 5.200}
 
 test result-garbled {a value that is not a number fails} -body {
-    trim::search [list fakeBank {zcp {-1.2 0.5 {12 nan?}}}] {zcp} 1 4.0
+    trim::search [list fakeBank {zcp {-1.2 0.5 {10 nan?}}}] {zcp} 1 4.0
 } -returnCodes error -result {measurement returned "nan?" for zcp}
 
 test result-missing {a key missing from a measurement fails} -body {
@@ -258,11 +281,11 @@ proc loggedSimulator {phase trimP trimN} {
     fakeSimulator $phase $trimP $trimN
 }
 
-test run-sequence {PHASE 6, 10 and 7 meet the target, TRIM takes 12/4, 9/6 and 10/5} -body {
+test run-sequence {PHASE 7 meets the target, TRIM takes 9/6 and 10/5} -body {
     set ::runsMade {}
     trim::run loggedSimulator
     set ::runsMade
-} -result {{6 8 8} {10 8 8} {7 8 8} {7 12 4} {7 9 6} {7 10 5}}
+} -result {{6 8 8} {7 8 8} {7 9 6} {7 10 5}}
 
 # The same die with RS low by a fifth, so PHASE settles near 13
 proc fastSimulator {phase trimP trimN} {

@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents and the open list) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents, the open list and the tester's trim search, whose new search a replay of that run's tester rings shows to choose the same codes) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (no
 
 ### Run cost
 
-A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run and picks each code by interpolating its bank and bracketing the target (a trim of the nominal die takes 7 tester runs at tt against 8, and each run about a fifth less CPU), and the on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. The clean-clone run of 13ae870 restricted to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, so `nproc` read 6) took 1 hour 44 minutes of wall time and 607 CPU minutes (user and system, of which 603 in ngspice by `make cost`), with the system bench at 73, 62 and 84 CPU minutes and the trim bench's 20 samples at 84. For its first 48 minutes a second clean-clone run on cores 0 and 1 shared the machine, and the four-period run took more than twice the analysis time of the CI run of e6a89f4 with the same figures, for a cause not found. The two-core run was stopped unfinished, so the two-core and eight-core wall times of the present tree are not known yet (open items `system_cpu` and `ci_two_cores`).
+A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run (about a fifth less CPU a run) and steps each code along its bank from the bank's known slope until two measured codes bracket the target. Replayed on the 47 trims of the run of 13ae870 below, it takes 249 tester runs against 351 with the same codes and figures (5, 5 and 6 runs for the nominal die at tt, slow and fast, against 7, 7 and 9), about 52 of the trims' 180 CPU minutes less (design notes, Tester trim cost). The on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. The clean-clone run of 13ae870 restricted to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, so `nproc` read 6) took 1 hour 44 minutes of wall time and 607 CPU minutes (user and system, of which 603 in ngspice by `make cost`), with the system bench at 73, 62 and 84 CPU minutes and the trim bench's 20 samples at 84. For its first 48 minutes a second clean-clone run on cores 0 and 1 shared the machine, and the four-period run took more than twice the analysis time of the CI run of e6a89f4 with the same figures, for a cause not found. The two-core run was stopped unfinished, so the two-core and eight-core wall times of the present tree are not known yet (open items `system_cpu` and `ci_two_cores`).
 
 ### Every row
 
