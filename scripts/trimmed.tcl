@@ -133,6 +133,7 @@ proc trimmed::main {deck {given {}}} {
         puts [format "trim_p_code = %d" [dict get $codes trimP]]
         puts [format "trim_n_code = %d" [dict get $codes trimN]]
         puts [format "trim_error_pct = %.3f" [dict get $codes error]]
+        puts [format "trim_untrimmed_pct = %.3f" [dict get $codes untrimmed]]
     }
 
     # Run the bench at the corner
