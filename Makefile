@@ -11,7 +11,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 MODEL := model/sliph_harvest.sv model/sliph_parameters.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost model model-sweep
+.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost model model-sweep plots
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -81,6 +81,16 @@ model-sweep:
 	@mkdir -p build/model
 	iverilog -g2012 -s sliph_sweep -o build/model/sliph_sweep.vvp $(MODEL) model/sliph_sweep.sv
 	vvp -n build/model/sliph_sweep.vvp +params=model/typical.par
+
+# Datasheet curves from the model's sweep and a sign-off run (RUN, the last one by default)
+# matplotlib is installed into a virtual environment under build/.
+RUN ?= build/signoff/sliph
+plots:
+	@mkdir -p build/model build/plot
+	test -x build/plot/venv/bin/python || python3 -m venv build/plot/venv
+	build/plot/venv/bin/pip install -q matplotlib
+	iverilog -g2012 -s sliph_sweep -o build/model/sliph_sweep.vvp $(MODEL) model/sliph_sweep.sv
+	build/plot/venv/bin/python scripts/plots.py $(RUN)
 
 # Main job: the whole circuit at the typical corner
 system: all

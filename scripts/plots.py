@@ -1,0 +1,148 @@
+# Datasheet curves
+#
+# Writes the datasheet's PNG curves into doc/ from the energy model's sweep and
+# from the folder of one sign-off run (build/signoff/sliph by default). Run it
+# through make plots, which installs matplotlib and builds the sweep image.
+
+import csv
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+SWEEP_IMAGE = "build/model/sliph_sweep.vvp"
+PARAMETERS = "model/typical.par"
+FREQUENCY_HZ = 224.0
+LEVEL_RATIO = 1.12
+
+
+def fail(message):
+    print(f"plots: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# Read one table of the sweep's output
+def sweep_table(text, title):
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.startswith(title))
+    except StopIteration:
+        fail(f"the sweep printed no table '{title}'")
+    header = lines[start + 1].split()
+    if header[:3] != ["level", "/", "Hz"]:
+        fail(f"unexpected sweep header: {lines[start + 1]}")
+    frequencies = [float(value) for value in header[3:]]
+    table = {}
+    for line in lines[start + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        try:
+            values = [float(value) for value in fields]
+        except ValueError:
+            fail(f"unparsed sweep line: {line}")
+        if len(values) != len(frequencies) + 1:
+            fail(f"sweep line with {len(values)} fields: {line}")
+        table[values[0]] = values[1:]
+    if not table:
+        fail(f"table '{title}' is empty")
+    return frequencies, table
+
+
+# Read one row's value at one corner from the run's values.csv
+def row_value(run, row, where):
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == row and record["where"] == where:
+                return float(record["value"])
+    fail(f"{path} has no row {row} at {where}")
+
+
+# Read every mismatch sample's trimmed and untrimmed ZCD error
+def trim_samples(run):
+    samples = []
+    pattern = os.path.join(run, "spec", "trim", "tt_sample_*", "command.log")
+    for path in sorted(glob.glob(pattern), key=lambda p: int(re.search(r"sample_(\d+)", p).group(1))):
+        with open(path) as handle:
+            text = handle.read()
+        figures = {}
+        for name in ("zcd_error_pct", "zcd_untrimmed_pct"):
+            match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not match:
+                fail(f"{path} prints no {name}")
+            figures[name] = float(match.group(1))
+        samples.append(figures)
+    if len(samples) == 0:
+        fail(f"no trim samples under {pattern}")
+    return samples
+
+
+def energy_plot(frequencies, table, power_tt, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    levels = sorted(table)
+    for column, frequency in enumerate(frequencies):
+        axes.plot(levels, [table[level][column] for level in levels], marker=".", label=f"{frequency:.0f} Hz")
+    axes.plot([LEVEL_RATIO], [power_tt / FREQUENCY_HZ * 1e3], "k*", markersize=11,
+              label="transistors, tt, 224 Hz")
+    axes.set_xlabel("conversion level (of VBAT)")
+    axes.set_ylabel("net energy per cycle (nJ)")
+    axes.set_title("Energy per vibration cycle, model at typical parameters")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def zcd_plot(samples, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    numbers = list(range(1, len(samples) + 1))
+    axes.plot(numbers, [s["zcd_untrimmed_pct"] for s in samples], "o", fillstyle="none",
+              label="untrimmed (PHASE 6, TRIM 8/8)")
+    axes.plot(numbers, [s["zcd_error_pct"] for s in samples], "s", label="after trim")
+    axes.axhline(10.0, color="r", linestyle="--", linewidth=1, label="limit")
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("worst edge error (% of half period)")
+    axes.set_title("ZCD timing error over mismatch, extracted, tt")
+    axes.set_xticks(numbers)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sliph"
+    if not os.path.isdir(run):
+        fail(f"{run} is not a sign-off run folder")
+    print(f"plots: reading the sign-off run in {run}")
+
+    # Run the model's sweep
+    if not os.path.exists(SWEEP_IMAGE):
+        fail(f"{SWEEP_IMAGE} is missing, run make model-sweep")
+    result = subprocess.run(["vvp", "-n", SWEEP_IMAGE, f"+params={PARAMETERS}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"the sweep failed: {result.stderr.strip()}")
+    frequencies, energy = sweep_table(result.stdout, "Net energy into the battery per vibration cycle")
+
+    # Write the curves
+    energy_plot(frequencies, energy, row_value(run, "power", "tt"), "doc/datasheet_energy.png")
+    print("plots: wrote doc/datasheet_energy.png")
+    samples = trim_samples(run)
+    zcd_plot(samples, "doc/datasheet_zcd_error.png")
+    print(f"plots: wrote doc/datasheet_zcd_error.png from {len(samples)} samples")
+
+
+if __name__ == "__main__":
+    main()
