@@ -54,16 +54,33 @@ build/ctrl/sliph_ctrl_cosim.vvp: build/ctrl/sliph_ctrl_cosim.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sliph_ctrl_cosim -o $@ \
 		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/ctrl/sliph_ctrl.v $<
 
-# Controller bench on the RTL and on the mapped netlist
+# Controller benches on the RTL and on the mapped netlist
+# The first drives the controller from behavioural detectors, the second from
+# a harvester view built on the energy model.
+CELL_SOURCES := $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+PLANT := tb/sliph_plant.sv tb/sliph_ctrl_model_tb.sv
+LOGIC_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1
+
+# Run one bench image, requiring both figures
+# vvp exits 0 when a bench stops early without $fatal, so the figure lines are required too.
+define run_logic
+	@vvp -n $(1) +params=model/typical.par > $(1).log 2>&1; status=$$?; cat $(1).log; \
+		test $$status -eq 0 && grep -q "^failures = " $(1).log && grep -q "^reset_unknowns = " $(1).log \
+		|| { echo "logic: $(1) ended without its figures"; exit 1; }
+endef
+
 logic: build/ctrl/sliph_ctrl.spice
 	@echo "logic: RTL"
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s sliph_ctrl_tb -o build/ctrl/tb_rtl \
-		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(RTL) tb/sliph_ctrl_tb.sv
-	vvp -n build/ctrl/tb_rtl
+	iverilog $(LOGIC_FLAGS) -s sliph_ctrl_tb -o build/ctrl/tb_rtl $(CELL_SOURCES) $(RTL) tb/sliph_ctrl_tb.sv
+	$(call run_logic,build/ctrl/tb_rtl)
+	iverilog $(LOGIC_FLAGS) -s sliph_ctrl_model_tb -o build/ctrl/model_tb_rtl $(CELL_SOURCES) $(RTL) $(PLANT) $(MODEL)
+	$(call run_logic,build/ctrl/model_tb_rtl)
 	@echo "logic: mapped netlist"
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s sliph_ctrl_tb -o build/ctrl/tb_gates \
-		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/ctrl/sliph_ctrl.v tb/sliph_ctrl_tb.sv
-	vvp -n build/ctrl/tb_gates
+	iverilog $(LOGIC_FLAGS) -s sliph_ctrl_tb -o build/ctrl/tb_gates $(CELL_SOURCES) build/ctrl/sliph_ctrl.v tb/sliph_ctrl_tb.sv
+	$(call run_logic,build/ctrl/tb_gates)
+	iverilog $(LOGIC_FLAGS) -s sliph_ctrl_model_tb -o build/ctrl/model_tb_gates $(CELL_SOURCES) build/ctrl/sliph_ctrl.v \
+		$(PLANT) $(MODEL)
+	$(call run_logic,build/ctrl/model_tb_gates)
 
 # Energy model self-check, then the model at the typical parameters
 # vvp exits 0 when a bench stops early without $fatal, so the verdict line is required too.
@@ -102,9 +119,9 @@ signoff: all
 test: all tests model capital_path signoff cost
 
 # CPU time of the last sign-off run, each bench at each corner
-# The controller bench and the ZCD's layout fault run no simulator.
+# The controller benches, the ZCD's layout fault and the logic fault run no simulator.
 cost:
-	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic fault:cs_unit_open
+	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic fault:cs_unit_open fault:stop_at_off_time_end
 
 # Every row of the last sign-off run at each corner, as a Markdown table
 rows:

@@ -626,7 +626,7 @@ ngspice lowercases a ``.model`` card, strings included, so the d_cosim ``sim_arg
 Sign-off run cost
 -----------------
 
-Every deck ends by running ``scripts/cpu_time.sh``, which prints the user and system time of the ngspice process that called it (``ngspice_cpu_s``), and the tester deck does the same for each tester run. ``make cost`` (``scripts/cost.tcl``, with tcltest cases) reads every log of the last sign-off run, leaves out a command bench's own output, which repeats its run's log, and prints the CPU minutes of every bench at each corner and their sum. A simulator log without the line, a garbled figure, or a bench run that left no log fails it. The controller bench and the ZCD's layout fault run no simulator and are named as such.
+Every deck ends by running ``scripts/cpu_time.sh``, which prints the user and system time of the ngspice process that called it (``ngspice_cpu_s``), and the tester deck does the same for each tester run. ``make cost`` (``scripts/cost.tcl``, with tcltest cases) reads every log of the last sign-off run, leaves out a command bench's own output, which repeats its run's log, and prints the CPU minutes of every bench at each corner and their sum. A simulator log without the line, a garbled figure, or a bench run that left no log fails it. The controller benches, the ZCD's layout fault and the logic fault run no simulator and are named as such.
 
 Step ceilings were raised where no event needs them. Each change was compared with the committed step on the same deck (``signoff sim -j 1 signoff/sliph.toml BENCH --corner CORNER``, and debug copies of the deck that it writes run with signoff's ``.spiceinit``).
 
@@ -751,3 +751,180 @@ Each change below was made to a copy of ``model/sliph_harvest.sv`` and run with 
      - 7
 
 ``make model`` with the first change also failed as a whole, on a copy of the Makefile, the model and the test cases.
+
+Controller bench around the energy model
+----------------------------------------
+
+The second controller bench (``tb/sliph_ctrl_model_tb.sv``) drives the controller from a time-domain view of the harvester (``tb/sliph_plant.sv``) instead of hand-set detector edges. The view reads ``model/typical.par`` through the model's own reader, solves the model's steady state, and takes the CP voltage between events from the model's function for Equation (3.2), anchored again at every flip and buck pulse. P minus N is one signed voltage. ``make logic`` runs this bench after the first one, on the RTL and on the mapped netlist, and the ``logic`` command bench reads ``failures`` and ``reset_unknowns`` from all four runs. A run that stops without both lines fails ``make logic``, and signoff then marks both rows as not measured (seen on a copy with the parameter file removed).
+
+The view answers the controller's outputs as the table gives. Figures not taken from the parameter file are those of the ``vot`` bench and the sense and clamp blocks at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Behaviour in the view
+   * - Source and CP
+     - Equation (3.2) with the file's CP, IP, RP, Rload and frequency, taken every 1 us in the charge modes.
+   * - Peak detectors
+     - Blanked for 0.7 ms after the arm input rises. Each then tracks the highest voltage of its own terminal and fires the file's lag (9.4% of the half period) after it, as the model places the detection.
+   * - Level detector
+     - High above the file's conversion level, 1.12 VBAT. In a convert phase CP crosses the level inside an on-time, and the testbench chooses where the output then falls: in that on-time, inside the off-time, in the diode tail or in the next on-time. A fall is kept 3 ns clear of the off-time command, because the mapped latch closes a few tenths of a ns after it.
+   * - Flip
+     - CP follows V0 ((1 − ηF) / 2 + (1 + ηF) / 2 cos(πt / T)) from V0, where T = π √(LF CP) = 2.359 us with LF = 47 uH, so the current zero at T leaves −ηF V0. A flip held past T rings back with the same loss.
+   * - ZCD
+     - The output rises at T unless the testbench removes the crossing. An early output is raised at the peak, before the flip, and falls 50 ns into it.
+   * - Flip timeout
+     - 3.19 us. The reversed current left in LF decays through the LXF clamp at 0.5 V without moving CP, and the LXF sense reports 30 ns after it has ended.
+   * - Buck pulse
+     - The on-time is LB times 4 mA over Vin − VBAT, with LB = 47 uH, and at most 1.26 us. CP loses (Vin − VBAT) t² / (2 LB CP) while the high side is on. The off-time is 24 ns, the tail falls at VBAT + 0.4 V, and LXB rises 5 ns after the current zero.
+   * - Clock hold and pulse former
+     - A rise of 0.5 ns and a hold of 90 and 3 ns, as in the first bench.
+
+The view counts as a failure every switch sequence that the coil currents forbid: SDMP or a high side closing while LB carries current, a flip starting while LB carries current, and SLS held past the LB current zero.
+
+The testbench starts with CP discharged, so the first peaks stay below the conversion level and the controller only flips until a peak passes 3.696 V. It then runs converting half cycles on both sides with each of the four level falls, with a ZCD output already high at flip entry, and with a crossing removed on each side, so that the flip ends on its timeout and, after an N_FLIP, the N-side half stays kept until the LF tail has ended. Reset is then asserted in each of the six modes and in an N_FLIP that times out. The flip or pulse in progress must run to its end, and the controller must rest in P_CHARGE with every switch but SDMP and SCL open and every output known. Reset is released when P next leaves ground, so each release starts a new build-up from a low CP. These checks run throughout:
+
+- Each mode ends on its own edge. A charge mode ends only on its peak out of reset, and converts exactly when the level was above at that peak. A convert mode ends in its flip, or under reset in its charge mode, and only once SDMP has closed. A flip ends in the other charge mode on its crossing or its timeout, after T or 3.19 us within 2 ns.
+- 2 ns after every change of an output or of the mode, no switch, enable or timer is on in a mode where it must be off, and the switches and enables that the mode needs are on.
+- A pulse follows only an off-time that latched the level high and a tail that ended out of reset, and each phase stops after the pulse whose off-time first latched the level low.
+- No output is unknown after the power-up reset, and ``reset_unknowns`` adds the unknown outputs after each reset.
+- Every sequence above must occur at least once, or the run fails.
+
+The phase is taken from the mode register and not from ``fast``. In the mapped netlist ``fast`` gives a zero-width pulse at every flip end, as all mode bits change from P_FLIP to N_CHARGE and from N_FLIP to P_CHARGE (61 in one run, none in the RTL).
+
+``make logic`` on the tree that carries this section gave the figures below, and ``signoff sim signoff/sliph.toml logic --out /tmp/ctrlbench/after -j 1`` met both rows in 11 s of wall time. Each run of the second bench takes about 3.8 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure of the second bench
+     - RTL
+     - Mapped netlist
+   * - Half cycles, buck pulses and checks
+     - 61, 790, 156,286
+     - 61, 794, 129,872
+   * - Converting half cycles on P and N, and plain ones (at start-up, after each reset and after each timeout)
+     - 22 and 22, 10 and 7
+     - 22 and 22, 10 and 7
+   * - Timeouts on P and N
+     - 1 and 2
+     - 1 and 2
+   * - Phases ended by a level fall in the on-time, off-time, tail and next on-time
+     - 21, 13, 6, 4
+     - 21, 13, 6, 4
+   * - Last convert phase, detected and end level (model 4.4223 and 3.63 V)
+     - 4.4333 and 3.6466 V
+     - 4.4626 and 3.6513 V
+   * - ``failures`` and ``reset_unknowns``
+     - 0 and 0
+     - 0 and 0
+
+Each change below was made to a copy of ``rtl/sliph_ctrl.sv`` in a scratch copy of the tree and run with ``make -s ctrl`` and ``make -s logic``. None is kept. Every change but the last fails both benches on the RTL and on the mapped netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 13 13 13 13
+
+   * - Change
+     - First bench, RTL
+     - Second bench, RTL
+     - First bench, netlist
+     - Second bench, netlist
+   * - The stop decision taken on the edge that ends the off-time (the planted fault)
+     - 54
+     - 90
+     - 54
+     - 90
+   * - A flip that ends on the ZCD output without waiting for the arming
+     - 66
+     - 5
+     - 66
+     - 5
+   * - The level latch closed as the tail starts, not as the off-time starts
+     - 58
+     - 27
+     - 1549
+     - 27
+   * - No N-side keep after an N_FLIP timeout
+     - 21
+     - 6
+     - 75
+     - 309
+   * - Reset clears the mode register at once in every mode
+     - 2
+     - 26
+     - 2
+     - 46
+   * - The first pulse does not wait for the mode clock hold
+     - 59
+     - 46
+     - 135
+     - 393
+   * - A convert under reset goes on to its flip
+     - 6
+     - 2
+     - 6
+     - 2
+   * - The flip timeout ignored
+     - 306
+     - 52
+     - 306
+     - 52
+   * - The LXF clamp not enabled in N_CHARGE and N_CONVERT
+     - 109
+     - 2921
+     - 157
+     - 2054
+   * - The supply monitor does not clear the mode register (``reset_unknowns`` 12, 17, 34 and 34)
+     - 2716
+     - 872
+     - 1527
+     - 130
+   * - The level latch left open through the peak in the charge modes
+     - 0
+     - 0
+     - 0
+     - 0
+
+The last change is caught by neither bench. The latch only matters if the level moves between the peak and the mode clock edge 0.5 ns later, and neither bench moves it there (the first bench moves it 0.6 ns after the peak), so that is left to the flow's timing checks.
+
+The bench does not cover the following. Timing is not judged, because the kit's functional cell models run with 0.1 ns unit delays, and setup, hold and pulse width belong to the stock flow, which is not written yet (open item ``flow``). The analog blocks are ideal apart from the figures in the table. The ZCD fires exactly at the current zero, the lag is fixed, only the typical parameter file is run, the source does not charge CP during a flip or a pulse (about 4 mV over a flip), and the reversed LF current after a timeout does not move CP. A ZCD edge inside the mode clock hold, an unknown level while the latch is closed, and the supply lost and restored are left to the first bench. A peak detector firing on a grounded node (open item ``peak_at_zero``) is not produced, because reset is released as P leaves ground. The ``pulse_race`` glitch does not occur in the committed netlist, so neither bench shows it.
+
+The failures below were met while the bench was written, on ``make logic`` or on the bench compiled alone with the same commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every output stayed unknown after the power-up reset (RTL).
+     - ``supply_ok`` started low at time 0, so the mode register's asynchronous clear never saw a falling edge.
+     - ``supply_ok`` starts unknown and falls at 1 ns, as in the first bench.
+   * - The view reported SLS held past the LB current zero at 1 ns.
+     - SLS went from unknown to low at power-up, and the view took that for the end of an off-time.
+     - The tail is computed only after a high side has opened.
+   * - The pulse count failed in most convert phases (RTL).
+     - The pulse number and the level crossing were taken in two blocks on the same SHP edge, whose order Icarus does not fix, so the crossing pulse was sometimes numbered one low.
+     - One block numbers the pulse and then starts the level process.
+   * - The last convert phase ended at 3.55 V against the model's 3.63 V.
+     - The view's level detector fell at the model's end level in a convert phase, and the last pulse then took CP about 80 mV further. The model's end drop, measured on the ``convert`` bench, already holds that last pulse, so it was counted twice.
+     - The detector trips at the conversion level in both speeds. The steady state then ends at 3.65 V.
+   * - 152 failures on the mapped netlist at every flip end ("a phase ends only after an off-time that latched the level low").
+     - The bench took the convert phase from ``fast``, which pulses for zero time in the mapped netlist as every mode bit changes.
+     - The phase is taken from the mode register.
+   * - 17 failures on the mapped netlist in the half cycles with an early ZCD output, where the flip ended at once.
+     - The view raised the ZCD output in the same instant as the enable. In the mapped netlist the arming latch opened a few gate delays before it, so the controller took the edge for a crossing, as it must for an edge inside the clock hold, while the RTL saw the high output first.
+     - The early output is raised at the peak, before the flip starts, as in the first bench.
+   * - The change that disables the LXF clamp in N_CHARGE and N_CONVERT passed the second bench on the RTL (0 failures).
+     - The mode checks only looked for outputs that must be off.
+     - They also check the switches and enables that each mode needs (2921 failures with that change).
+
+Planted logic fault
+~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/stop_at_off_time_end.patch`` takes the buck's stop decision on the pulse clock edge that ends the off-time instead of the one that ends the diode tail, the words of the plan for where the buck decides. After the last pulse of each phase SDMP then closes, and the flip starts, while LB still carries the tail. The ``[[fault]]`` entry rebuilds the controller (``make -s -B ctrl``) and expects ``spec:logic_bench`` to fail. ``signoff run`` was not run. Instead the patch was applied with ``patch -p1`` to one scratch copy of the tree and not to another, and ``signoff sim signoff/sliph.toml logic --out /tmp/ctrlbench/RUN -j 1`` was run in each. The clean copy met both rows (``failures`` 0 in all four runs). The patched copy missed ``logic_bench`` with 54 failures in the first bench and 90 in the second, on the RTL and on the mapped netlist alike (in each run of the second bench, 46 SDMP closings and 44 flip starts while LB carried current), and met ``logic_reset``. Each run took 11 s of wall time.

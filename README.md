@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents and the open list) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents and the open list) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The controller bench around the energy model and the planted logic fault came after that run and were run only through `signoff sim` (design notes, Controller bench around the energy model). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 |---|---|
 | `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
 | `make test` | builds everything from source, runs the Tcl tests, `make model` and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
-| `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
+| `make logic` | runs the controller's two self-checking benches, the one with behavioural detectors and the one around the energy model, on the RTL and on the mapped netlist |
 | `make model` | runs the energy model's self-check in Icarus, then the model at the typical parameters (`doc/model.rst`) |
 | `make model-sweep` | prints the model's energy per cycle against conversion level (1.0 to 1.4 VBAT) and vibration frequency (100 to 400 Hz) at the typical parameters |
 | `make capital_path` | copies the built tree under a folder with capitals and runs a 3 us whole-circuit bench there, as a deck and through `scripts/trimmed.tcl`, failing if the event-driven controller does not leave reset (part of `make test`) |
@@ -143,7 +143,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `xschem/` | leaf blocks as xschem schematics, one block a file |
 | `layout/` | the Magic script that draws the ZCD |
 | `spice/` | the power stage and the top, hand-written SPICE above the leaves |
-| `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbench |
+| `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbenches, one of them driven by a time-domain harvester view on the energy model |
 | `model/` | the real-number energy model in SystemVerilog, its self-check, its sweep and the typical parameter file |
 | `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
 | `benches/` | ngspice benches |
