@@ -131,6 +131,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `make capital_path` | copies the built tree under a folder with capitals and runs a 3 us whole-circuit bench there, as a deck and through `scripts/trimmed.tcl`, failing if the event-driven controller does not leave reset (part of `make test`) |
 | `make layout` | draws the ZCD with Magic into `build/layout/sliph_zcd.gds` |
 | `make picture` | renders that layout to `doc/zcd_layout.png` with KLayout |
+| `make plots` | draws the datasheet's curves (`doc/datasheet_*.png`) from the model's sweep and a sign-off run (`RUN=build/signoff/sliph` by default), with matplotlib installed into `build/plot/venv` |
 | `make cost` | prints the simulator CPU minutes of every bench of the last sign-off run at each corner, and their sum, from the line that each deck and tester run writes at its end |
 | `make rows` | prints every row of the last sign-off run at each corner as a Markdown table |
 | `make crossings` | runs the block benches at the crossings of the operating ranges (outside CI, see `doc/corners.rst`) |
@@ -149,4 +150,4 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `benches/` | ngspice benches |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro and the drawn ZCD), the copied specification limits and the open items |
-| `doc/` | the design review table, the design notes, the crossings of the operating ranges and the energy model |
+| `doc/` | the datasheet and its curves, the design review table, the design notes, the crossings of the operating ranges and the energy model |
