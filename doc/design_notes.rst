@@ -803,6 +803,40 @@ Each change below was made to a copy of ``model/sliph_harvest.sv`` and run with 
 
 ``make model`` with the first change also failed as a whole, on a copy of the Makefile, the model and the test cases.
 
+Planted quiescent power fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/vot_bat_divider_on.patch`` labels the gate of M15 in the on-time generator BAT instead of CONV_BAT. M15 connects the BAT divider (R10 to R15, about 0.9 Mohm) to the off-time amplifier, so with the slip the divider draws about 3.7 uA from the battery in every mode instead of only while an on-time or off-time runs. The model reads this as a larger ``quiescent_uw``. While the buck runs the divider is connected in either case, so the on-time and off-time should not move, which was not simulated. The ``[[fault]]`` entry rebuilds the netlists (``make -s netlists``) and expects ``spec:quiescent`` to fail. That row is judged at tt only, so the fault costs one quiescent run of about a CPU minute.
+
+``signoff run`` was not run. Two scratch copies of the tree were made with ``git archive HEAD | tar -x -C DIR`` and ``make -s all``, and one of them was then patched with ``patch -p1`` and rebuilt with ``make -s netlists``. ``taskset -c 6 signoff sim signoff/sliph.toml quiescent --corner tt --out /tmp/fault/RUN -j 1`` was run in each, and each run took about 56 s of ngspice CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Tree
+     - I(BAT)
+     - I(VDD), IBIAS included
+     - ``power_uw``
+     - Row ``quiescent``
+   * - Clean
+     - 7.40 nA
+     - 111.79 nA
+     - 0.3933
+     - met
+   * - Patched
+     - 3668 nA
+     - 111.75 nA
+     - 12.473
+     - missed
+
+The slip moves ``quiescent_uw`` by 12.08 uW, about 32 times its clean value. After ``make model``, the model was run as ``vvp -n build/model/sliph_model.vvp +params=FILE`` on two copies of ``model/typical.par`` in ``/tmp``, not kept, with ``quiescent_uw`` set to 0.39331 and 12.473. The first gives 66.94 nJ a cycle (14.99 uW), as the typical file does, and the second 13.01 nJ (2.91 uW). The steady-state flips and the energy taken from CP (76.56 nJ) are the same in both, because PQ only comes off the net energy. The 2.91 uW is below the 4 uW of the ``power`` row, so the ``system`` bench should refuse the slip too, which was not run.
+
+Attempts on the way:
+
+1. The gate of one of the peak comparator's ten A-side input units labelled H, which gives a built-in offset about three times larger. The three-sigma lag of the ``peak`` bench (tt, 20 samples) moved only from 14.20 to 14.48%, against the row's 15%, so no row caught it.
+2. Slips in the level detector, estimated from its schematic and not simulated. Its fast tail or load switch left on in charge mode would add about 50 nA from VDD (0.17 uW, counted at the battery voltage), and a BAT divider with every resistor a tenth as long would add under 75 nA (under 0.25 uW). Each would leave the row met, and all three together would reach only about 0.95 uW, so none was planted.
+
 Both detectors in one ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
