@@ -702,6 +702,38 @@ Attempts that were not kept:
 
 ``signoff run signoff/sliph.toml --only faults`` runs the whole spec again as the faults' clean reference (``faults/clean-spec``), so it costs about a whole sign-off run, and a run of it that timed out after 60 minutes left its ngspice processes running after it had ended.
 
+Both detectors in one ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tester run rings one detector at a time, with the other detector disabled on the same tank and the same bias line, so each of its four transients carries both detectors and only one is measured. A deck with a tank for each detector rang both in one transient and halved the CPU of a run, but it moved every edge by about 0.2% of the half period, four times the 0.05% within which the search takes two codes as equal, so it was not kept. Each deck below ran alone on one core with signoff's ``.spiceinit`` on the tester decks of the six-core clean-clone run of 13ae870 (PHASE 6, TRIM 8/8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Deck
+     - CPU of a run
+     - Early values (zcp 2.0 V, zcp 4.8 V, %), tt and tt sample 1
+   * - One tank, the other detector disabled (committed)
+     - 14.8 s
+     - 3.42173, 4.06742 and 2.32718, 3.54566
+   * - Two tanks, both detectors enabled on one bias line
+     - 7.3 s
+     - 3.61996, 4.26866 and 2.6641, 3.66074
+   * - Two tanks, a bias generator for each detector
+     - 7.9 s
+     - 3.19768, 3.83307
+
+The bias line VBN feeds only gates, through the L = 4 um mirrors of each detector, so the shift is dynamic. The measured detector's switching couples onto VBN, and the other detector's mirror gates load it. With both detectors enabled on one line the edge moves 0.2% later in the ring, and with a line of its own it moves 0.22% earlier. In the product the detector that is not flipping sits disabled on the shared line, which the committed deck reproduces, so a ring costs a transient on the pair.
+
+The matrix solver was compared on the same decks. KLU made the tester run slower (17.4 s against 14.8 s with Sparse 1.3, the same early values to five digits), and Sparse 1.3 made the convert bench at slow slower (472.8 s of analysis against 370.8 s with KLU, the deck of that run). The tester keeps Sparse 1.3 and the whole-circuit benches keep KLU.
+
+Machine load
+~~~~~~~~~~~~
+
+A run's CPU minutes depend on how many simulations share the machine. The tester deck above took 14.8 s of CPU alone on one core, 17.2 to 17.7 s with a second copy on another core (cores 0 and 1, or 0 and 4), and 21.4 to 28.3 s with a copy on each of the eight cores. The convert bench at slow took 533.6 s of analysis in the six-core clean-clone run of 13ae870, which ran nine simulations on eight cores for most of its first hour, and 368.5 s on a machine running four simulations. The 603 CPU minutes of that run are therefore about 1.5 to 1.9 times what the same work costs on a quiet machine, and a two-core machine, which runs two simulations at once, pays about 1.17 times the cost of one simulation alone.
+
+
 Energy model
 ------------
 
@@ -836,37 +868,6 @@ Attempts on the way:
 
 1. The gate of one of the peak comparator's ten A-side input units labelled H, which gives a built-in offset about three times larger. The three-sigma lag of the ``peak`` bench (tt, 20 samples) moved only from 14.20 to 14.48%, against the row's 15%, so no row caught it.
 2. Slips in the level detector, estimated from its schematic and not simulated. Its fast tail or load switch left on in charge mode would add about 50 nA from VDD (0.17 uW, counted at the battery voltage), and a BAT divider with every resistor a tenth as long would add under 75 nA (under 0.25 uW). Each would leave the row met, and all three together would reach only about 0.95 uW, so none was planted.
-
-Both detectors in one ring
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A tester run rings one detector at a time, with the other detector disabled on the same tank and the same bias line, so each of its four transients carries both detectors and only one is measured. A deck with a tank for each detector rang both in one transient and halved the CPU of a run, but it moved every edge by about 0.2% of the half period, four times the 0.05% within which the search takes two codes as equal, so it was not kept. Each deck below ran alone on one core with signoff's ``.spiceinit`` on the tester decks of the six-core clean-clone run of 13ae870 (PHASE 6, TRIM 8/8).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 50
-
-   * - Deck
-     - CPU of a run
-     - Early values (zcp 2.0 V, zcp 4.8 V, %), tt and tt sample 1
-   * - One tank, the other detector disabled (committed)
-     - 14.8 s
-     - 3.42173, 4.06742 and 2.32718, 3.54566
-   * - Two tanks, both detectors enabled on one bias line
-     - 7.3 s
-     - 3.61996, 4.26866 and 2.6641, 3.66074
-   * - Two tanks, a bias generator for each detector
-     - 7.9 s
-     - 3.19768, 3.83307
-
-The bias line VBN feeds only gates, through the L = 4 um mirrors of each detector, so the shift is dynamic. The measured detector's switching couples onto VBN, and the other detector's mirror gates load it. With both detectors enabled on one line the edge moves 0.2% later in the ring, and with a line of its own it moves 0.22% earlier. In the product the detector that is not flipping sits disabled on the shared line, which the committed deck reproduces, so a ring costs a transient on the pair.
-
-The matrix solver was compared on the same decks. KLU made the tester run slower (17.4 s against 14.8 s with Sparse 1.3, the same early values to five digits), and Sparse 1.3 made the convert bench at slow slower (472.8 s of analysis against 370.8 s with KLU, the deck of that run). The tester keeps Sparse 1.3 and the whole-circuit benches keep KLU.
-
-Machine load
-~~~~~~~~~~~~
-
-A run's CPU minutes depend on how many simulations share the machine. The tester deck above took 14.8 s of CPU alone on one core, 17.2 to 17.7 s with a second copy on another core (cores 0 and 1, or 0 and 4), and 21.4 to 28.3 s with a copy on each of the eight cores. The convert bench at slow took 533.6 s of analysis in the six-core clean-clone run of 13ae870, which ran nine simulations on eight cores for most of its first hour, and 368.5 s on a machine running four simulations. The 603 CPU minutes of that run are therefore about 1.5 to 1.9 times what the same work costs on a quiet machine, and a two-core machine, which runs two simulations at once, pays about 1.17 times the cost of one simulation alone.
 
 Controller bench around the energy model
 ----------------------------------------
