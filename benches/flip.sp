@@ -59,6 +59,9 @@ end
 let node_max_v = nodes_high
 let node_min_v = nodes_low
 print node_max_v node_min_v
+
+* Waveform for the datasheet's flip curve
+wrdata flip.dat v(p) v(n) v(lxf) i(vlf)
 rusage time
 
 * Simulator CPU time for make cost

@@ -258,8 +258,16 @@ Typical curves
 
    Worst ZCD edge error of each of the 20 mismatch samples of the ``trim`` bench at tt, untrimmed and after the tester's trim, with the ZCD extracted from its layout (clean-clone run of 13ae870, drawn by ``make plots``).
 
+.. figure:: datasheet_flip.png
+
+   A P_FLIP from 3.3 V at tt: P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
+
+.. figure:: datasheet_convert.png
+
+   One P_CONVERT at tt: P falls toward the end level in buck pulses of about 4 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
+
 .. figure:: zcd_layout.png
 
    Layout of the ZCD pair with its phase bank, 408 by 460 um (``make picture``).
 
-Not drawn yet: the power against battery voltage at each corner, and a flip and a convert waveform. Each needs whole-circuit or block runs that CI does not keep, and they stand in the open items (``datasheet``).
+Not drawn yet: the power against battery voltage at each corner, which needs a four-period whole-circuit run at each battery voltage and corner, outside CI, and a second transistor point on the model's curve. Both stand in the open items (``datasheet``).

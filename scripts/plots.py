@@ -86,6 +86,95 @@ def trim_samples(run):
     return samples
 
 
+# Read a wrdata table: one time column before each vector, as ngspice writes it
+def wrdata(path, names):
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    columns = {name: [] for name in names}
+    times = []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[0] != "time" or header[1:] != names:
+            fail(f"{path} holds {header}, not time and {names}")
+        for line in handle:
+            fields = line.split()
+            if len(fields) != len(names) + 1:
+                fail(f"{path}: unparsed line {line.strip()}")
+            times.append(float(fields[0]))
+            for name, field in zip(names, fields[1:]):
+                columns[name].append(float(field))
+    return times, columns
+
+
+# Read a measured time from a bench log
+def measured(path, name):
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path) as handle:
+        match = re.search(rf"^{name}\s+=\s+(\S+)", handle.read(), re.MULTILINE)
+    if not match:
+        fail(f"{path} measures no {name}")
+    return float(match.group(1))
+
+
+def window(times, columns, start, end):
+    keep = [i for i, t in enumerate(times) if start <= t <= end]
+    if len(keep) < 10:
+        fail(f"only {len(keep)} points from {start} to {end} s")
+    return [times[i] for i in keep], {name: [values[i] for i in keep] for name, values in columns.items()}
+
+
+def flip_plot(run, path):
+    folder = os.path.join(run, "spec", "flip", "tt_vflip_3.3")
+    names = ["v(p)", "v(n)", "v(lxf)", "i(vlf)"]
+    times, columns = wrdata(os.path.join(folder, "flip.dat"), names)
+    start = measured(os.path.join(folder, "run.log"), "t_start")
+    end = measured(os.path.join(folder, "run.log"), "t_end")
+    times, columns = window(times, columns, start - 0.5e-6, end + 1.0e-6)
+    micro = [(t - start) * 1e6 for t in times]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
+    for name, label in (("v(p)", "P"), ("v(n)", "N"), ("v(lxf)", "LXF")):
+        upper.plot(micro, columns[name], label=label)
+    upper.set_ylabel("V")
+    upper.set_title("P_FLIP from 3.3 V at tt (flip bench)")
+    upper.legend(fontsize=7)
+    upper.grid(True, alpha=0.3)
+    lower.plot(micro, [value * 1e3 for value in columns["i(vlf)"]], color="k")
+    lower.set_ylabel("LF current (mA)")
+    lower.set_xlabel("time from flip start (us)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def convert_plot(run, path):
+    folder = os.path.join(run, "spec", "convert", "tt")
+    names = ["v(p)", "v(n)", "v(bat_cell)", "i(vbat)", "i(vvdd)", "i(vcp)", "i(vlb)", "vsg_high", "vgs_low"]
+    times, columns = wrdata(os.path.join(folder, "convert.dat"), names)
+    with open(os.path.join(folder, "convert_window.txt")) as handle:
+        fields = handle.read().split()
+    if len(fields) != 3 or fields[0] != "convert_window":
+        fail(f"{folder}/convert_window.txt is garbled")
+    start, end = float(fields[1]), float(fields[2])
+    times, columns = window(times, columns, start - 0.2e-6, end + 0.2e-6)
+    micro = [(t - start) * 1e6 for t in times]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
+    upper.plot(micro, columns["v(p)"], label="P")
+    upper.plot(micro, columns["v(bat_cell)"], label="battery")
+    upper.set_ylabel("V")
+    upper.set_title("P_CONVERT at tt (convert bench)")
+    upper.legend(fontsize=7)
+    upper.grid(True, alpha=0.3)
+    lower.plot(micro, [value * 1e3 for value in columns["i(vlb)"]], color="k")
+    lower.set_ylabel("LB current (mA)")
+    lower.set_xlabel("time from convert start (us)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def energy_plot(frequencies, table, power_tt, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     levels = sorted(table)
@@ -142,6 +231,10 @@ def main():
     samples = trim_samples(run)
     zcd_plot(samples, "doc/datasheet_zcd_error.png")
     print(f"plots: wrote doc/datasheet_zcd_error.png from {len(samples)} samples")
+    flip_plot(run, "doc/datasheet_flip.png")
+    print("plots: wrote doc/datasheet_flip.png")
+    convert_plot(run, "doc/datasheet_convert.png")
+    print("plots: wrote doc/datasheet_convert.png")
 
 
 if __name__ == "__main__":
