@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost
+.PHONY: all netlists ctrl layout picture logic flow system tests capital_path signoff test clean crossings rows cost
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -64,6 +64,10 @@ logic: build/ctrl/sliph_ctrl.spice
 		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v build/ctrl/sliph_ctrl.v tb/sliph_ctrl_tb.sv
 	vvp -n build/ctrl/tb_gates
 
+# Controller through the stock OpenROAD flow at the slow and fast Liberty corners
+flow: ctrl
+	sh flow/flow.sh
+
 # Main job: the whole circuit at the typical corner
 system: all
 	signoff sim signoff/sliph.toml system --corner tt
@@ -84,9 +88,9 @@ signoff: all
 test: all tests capital_path signoff cost
 
 # CPU time of the last sign-off run, each bench at each corner
-# The controller bench and the ZCD's layout fault run no simulator.
+# The controller bench, the flow and the ZCD's layout fault run no simulator.
 cost:
-	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic fault:cs_unit_open
+	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic flow fault:cs_unit_open
 
 # Every row of the last sign-off run at each corner, as a Markdown table
 rows:
