@@ -623,6 +623,145 @@ ngspice lowercases a ``.model`` card, strings included, so the d_cosim ``sim_arg
 
 ``make capital_path`` (part of ``make test``) copies the tracked files and the build under a temporary folder ``Checkout/SLIPH`` and runs a 3 us whole-circuit bench there at tt, once as a deck that signoff runs and once through the runner with the mid trim codes (``-codes 8,8,8``, which skips the trim). Each run must arm the P-side peak detector within 100 ns of the reset release and leave the mode outputs in P_CHARGE. Each run takes 0.22 CPU minutes. Before the runner links the image, the second run printed "/tmp/sliph_path.feshww/checkout/sliph/build/ctrl/sliph_ctrl_cosim.vvp: Unable to open input file." and the test failed. With the link both runs arm the detector 1.58 ns after the release.
 
+Controller through the stock flow
+---------------------------------
+
+``make flow`` takes the controller through the kit's OpenROAD-flow-scripts (platform sky130hd) from floorplan to GDS on one thread, in a run folder of its own under ``build/flow``, and then times the routed layout at the kit's slow and fast Liberty corners. The ``flow`` bench of ``signoff/sliph.toml`` runs the same script (``flow/flow.sh``) and prints the figures that the rows ``flow_violations``, ``flow_slack_slow``, ``flow_slack_fast`` and ``flow_derate`` read. The flow places the mapped netlist that the benches simulate (``SYNTH_NETLIST_FILES``), so it does no synthesis of its own, and it repairs at both corners (``CORNERS = slow fast``). The kit ships no Liberty file at the macro's -20 and 70 C, so the flow takes the files that bound them. At 1.60 V the ss file at -40 C leaves less slack than the one at 100 C, because the cells are slower cold at that supply, and at 1.95 V the ff file at -40 C leaves less hold slack than the one at 100 C.
+
+Each timing session loads one Liberty file, the routed database and its extraction, and reads ``flow/sliph_ctrl.sdc`` with every clock propagated (``flow/corner.tcl``). A session fails when OpenSTA's ``check_setup`` reports an unclocked register, an unconstrained endpoint, an input without a delay, a loop or a generated clock that its master does not reach. The printed slack of a corner is the worst of all setup-type and hold-type checks there, which include recovery, removal, clock gating, the data checks and the path bounds below. A second session at each corner reports the minimum pulse widths, and the script fails if one is violated.
+
+The controller has no clock of its own. Every register and latch is clocked by a trigger, and each trigger is a clock at its port. Where triggers open a latch through gating logic, each has a combinational generated clock on the latch's gate pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 10 36
+
+   * - Clock
+     - Source
+     - Period
+     - High
+     - Reason
+   * - ``mode_clock``
+     - port
+     - 60 ns
+     - 58.6 ns
+     - The clock hold lasts at least 59.5 ns and rises 1.44 ns after a trigger (``clock_hold``, fast), and a trigger that comes during the hold raises the clock again as soon as it ends.
+   * - ``pulse_clock``
+     - port
+     - 10 ns
+     - 1.7 ns
+     - The shortest phase of a buck pulse is the tail, 17.3 ns at tt, and the fast corner's timing runs up to 27% short. The former holds the clock for at least 1.76 ns (``pulse_hold``, fast).
+   * - ``pkp``, ``pkn``, ``zcp``, ``zcn``, ``tflip_done``
+     - ports
+     - 0.48 ms
+     - 1.4 ns
+     - Each fires at most once a flip, and flips are at least a blanking time (0.5 ms) apart. A trigger stays high until the mode clock that it raises has risen.
+   * - ``ton_done``, ``toff_done``, ``lxb_high``
+     - ports
+     - 120 ns
+     - 0.8 ns
+     - Each ends one phase of a pulse, and a pulse lasts at least its 130 ns on-time.
+   * - ``phase_off``
+     - pulse register
+     - 30 ns
+     - 20 ns
+     - It rises on the first of three pulse clock edges and falls on the third.
+   * - ``level_pkp``, ``level_pkn``, ``level_off``
+     - level latch gate
+     - as master
+     - inverted
+     - The latch closes at the peak of its side in a charge mode and as the off-time starts in a convert mode.
+   * - ``arm_zcp``, ``arm_zcn``
+     - ZCD arming latch gate
+     - as master
+     - inverted
+     - The latch opens while the crossing of its side is low.
+   * - ``keep_timeout``
+     - keep latch gate
+     - as master
+     - as master
+     - The latch opens on a flip timeout.
+   * - ``async``
+     - virtual
+     - 60 ns
+     -
+     - Input delay of ``reset_n``, ``supply_ok``, ``lxf_free`` and ``above``, which follow no trigger.
+
+The ``pulse_hold`` bench, the ``clock_hold`` bench with the pulse former in place of the clock hold, gives a rise delay of 1.12, 1.86 and 0.82 ns and a hold of 2.57, 4.66 and 1.76 ns at tt, slow and fast (``signoff sim signoff/sliph.toml pulse_hold --corner CORNER``).
+
+Triggers follow one another through the mode and pulse sequences, never on a common time base, so every path from one trigger's logic to another's must settle within the capturing trigger's period, with ``set_max_delay -ignore_clock_latency``, and has no hold check. A hold check there would flag the mode change that ends a trigger, which is how every trigger ends. OpenSTA infers one clock gating check in this netlist, the flip state gating ``tflip_done``, and keeps its setup check against the mode clock period. The mode clock masks the mode decode from the keep latch's gate and from the mode trigger, and the pulse clock masks the pulse decode from the pulse trigger. OpenSTA infers no gating check on those complex cells, so each mask is a data check that requires it to close before the register outputs that it hides change. The removal check of the mode register clear against the mode clock is dropped, because a rising mode clock releases the clear only while it is asserted, in a charge mode under reset, where both peak detectors are disarmed. Every output must settle within 10 ns of its cause, the control path that the plan allows a pulse phase, and a 5% derate applies early and late to cells and nets.
+
+The run below was made with ``taskset -c 5 signoff sim signoff/sliph.toml flow --out /tmp/flow/run3 -j 1`` (run folder ``build/flow/run.TXUrpz``, 3.0 minutes of wall time). All four rows are met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - slow (ss, -40 C, 1.60 V)
+     - fast (ff, -40 C, 1.95 V)
+   * - Worst setup-type slack
+     - 0.907 ns, keep latch mask
+     - 0.313 ns
+   * - Worst hold-type slack
+     - 1.001 ns
+     - 0.301 ns, pulse register
+   * - Worst pulse width slack
+     - 0.62 ns, mode clock low at the mode register
+     - 1.25 ns, pulse register clear low
+   * - Derate measured on the longest data path
+     - 5.00% early and late
+     - 5.00% early and late
+   * - Routing violations
+     - 0
+     -
+
+The routed block has 9 sequential cells, 46 other logic cells, 9 inverters, 63 clock buffers and 15 repair buffers (1,185 um2 of cells, 51% of the core, port buffers included). On the same layout the ss file at 100 C gives 0.963 ns of setup, 0.954 ns of hold and 0.82 ns of pulse width slack, and the ff file at 100 C gives 0.345, 0.310 and 1.23 ns.
+
+The flow does not cover the following.
+
+- The layout is extracted once, by OpenRCX with the platform's only rules, so no corner has its own RC. The 5% net derate is the only RC margin.
+- The flow adds port buffers, clock trees and repair buffers, which the benches do not simulate. At the slow corner the routed controller takes 2.0 ns from ``toff_done`` to ``pulse_trigger`` and 3.2 ns from ``pulse_clock`` to ``sls``, where the event-driven view of the whole-circuit benches gives 1 ns each. With the former's rise delay of 1.86 ns at slow that is about 7 ns of the 10 ns that the plan gives the control path of the off-time, before the SLS driver. Buffering the ports with ``buf_2`` in place of the flow's ``clkdlybuf4s15_1`` saved 0.1 to 0.3 ns and was not kept.
+- A step that comes during the pulse former's hold gives the next pulse clock edge about 2.6 ns after the last at fast. No phase of a pulse is that short in any bench, and the flow times pulse clock edges 10 ns apart.
+- Crossings between triggers are bounded by the capturing trigger's period only, because their real windows are set by the analog blocks.
+
+The failures below were met on the flow's own runs (``sh flow/flow.sh``, or ``make`` in ``$FLOW_HOME`` with ``DESIGN_CONFIG=flow/config.mk``) and on one-off OpenSTA sessions of the mapped netlist, not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock tree builder stopped with CTS-0114 ("Clock level_pkn overlaps a previous clock").
+     - The level latch gate had three generated clocks and the arming latch gate two.
+     - The SDC creates the second and third clocks of a pin only when ``::clock_tree_built`` is set, and ``flow/post_cts.tcl`` sets it, reads the SDC again and repairs (``SKIP_CTS_REPAIR_TIMING = 1``).
+   * - After the tree the cells filled 92% of a core sized for 30%.
+     - The tree builder used ``clkbuf_16`` sink buffers on nets of two to six sinks, and port buffers doubled the 512 um2 of the mapped cells.
+     - Clock buffers up to ``clkbuf_4`` and a core sized for 20%. The block now fills 51% of it.
+   * - ``check_setup`` reported "generated clock level_pkp ... missing paths from master clock pkp" for the level and arming latch clocks, once clocks were propagated, so their gate latency was taken as zero.
+     - The gates invert the trigger (the level latch is open while the peak is low), and the generated clocks were declared upright.
+     - The clocks of those two gates are ``-invert``.
+   * - The pulse width report was empty, and a deliberately short mode clock high time still passed.
+     - OpenSTA leaves a clock out of its pulse width report once a path exception names it.
+     - A second session at each corner reads the SDC without its path exceptions and reports the pulse widths. With the mode clock high for 59.7 ns of 60, that session gives -0.28 ns with the ss file at 100 C.
+   * - OpenSTA crashed (signal 11) on its first timing update.
+     - A false path given with ``-through`` beside the mask data checks.
+     - The false path names its end pins with ``-to``.
+   * - The clock gating check of the flip state on ``tflip_done`` vanished from the report.
+     - The crossing bound is a path delay exception, and OpenSTA drops a gating check that one matches.
+     - The crossing from the mode clock to the timeout keeps OpenSTA's own relation (58.05 ns of setup slack at slow in the run above), with its hold check dropped.
+   * - Without that crossing bound the keep latch mask failed by 57.9 ns at slow, with the ss file at 100 C.
+     - The mask's data check was also taken against the timeout, which passes the mask before the mode clock that it raises closes it.
+     - No setup check from the mode clock port to the timeout clocks.
+   * - With a 2.5 ns pulse clock, edges back to back after a step during the former's hold, the level latch failed by 1.60 ns with the ss file at 100 C.
+     - The latch opens as the on-time starts, and the check took the next pulse clock edge 2.5 ns later, where the real one is an on-time later.
+     - The period follows the shortest phase of a pulse (10 ns). The case of a step during the hold is listed above as not covered.
+   * - The flow's slow corner first took the ss file at 100 C, with 0.953 ns of slack and 0.82 ns of pulse width slack.
+     - At 1.60 V the kit's cells are slower at -40 C, which gave 0.901 and 0.61 ns on the same layout.
+     - The flow's slow corner is the ss file at -40 C.
+
 Sign-off run cost
 -----------------
 
