@@ -11,7 +11,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/sliph_arm.sv rtl/sliph_keep.sv rtl/sliph_ctrl.sv
 MODEL := model/sliph_harvest.sv model/sliph_parameters.sv
 
-.PHONY: all netlists ctrl layout picture logic system tests capital_path signoff test clean crossings rows cost model model-sweep plots
+.PHONY: all netlists ctrl layout picture logic flow system tests capital_path signoff test clean crossings rows cost model model-sweep plots
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -109,6 +109,10 @@ plots:
 	iverilog -g2012 -s sliph_sweep -o build/model/sliph_sweep.vvp $(MODEL) model/sliph_sweep.sv
 	build/plot/venv/bin/python scripts/plots.py $(RUN)
 
+# Controller through the stock OpenROAD flow at the slow and fast Liberty corners
+flow: ctrl
+	sh flow/flow.sh
+
 # Main job: the whole circuit at the typical corner
 system: all
 	signoff sim signoff/sliph.toml system --corner tt
@@ -129,9 +133,9 @@ signoff: all
 test: all tests model capital_path signoff cost
 
 # CPU time of the last sign-off run, each bench at each corner
-# The controller benches, the ZCD's layout fault and the logic fault run no simulator.
+# The controller benches, the flow, the ZCD's layout fault and the logic fault run no simulator.
 cost:
-	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic fault:cs_unit_open fault:stop_at_off_time_end
+	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) -- logic flow fault:cs_unit_open fault:stop_at_off_time_end
 
 # Every row of the last sign-off run at each corner, as a Markdown table
 rows:
