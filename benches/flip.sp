@@ -61,6 +61,8 @@ let node_min_v = nodes_low
 print node_max_v node_min_v
 
 * Waveform for the datasheet's flip curve
+set wr_singlescale
+set wr_vecnames
 wrdata flip.dat v(p) v(n) v(lxf) i(vlf)
 rusage time
 

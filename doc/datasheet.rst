@@ -260,11 +260,11 @@ Typical curves
 
 .. figure:: datasheet_flip.png
 
-   A P_FLIP from 3.3 V at tt: P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
+   A P_FLIP at tt from 3.19 V (the case named vflip 3.3): P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
 
 .. figure:: datasheet_convert.png
 
-   One P_CONVERT at tt: P falls toward the end level in buck pulses of about 4 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
+   One P_CONVERT at tt: P falls toward the end level in buck pulses of 2.2 to 3.9 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
 
 .. figure:: zcd_layout.png
 

@@ -86,7 +86,7 @@ def trim_samples(run):
     return samples
 
 
-# Read a wrdata table: one time column before each vector, as ngspice writes it
+# Read a wrdata table written with wr_singlescale and wr_vecnames
 def wrdata(path, names):
     if not os.path.exists(path):
         fail(f"{path} is missing")
@@ -136,7 +136,7 @@ def flip_plot(run, path):
     for name, label in (("v(p)", "P"), ("v(n)", "N"), ("v(lxf)", "LXF")):
         upper.plot(micro, columns[name], label=label)
     upper.set_ylabel("V")
-    upper.set_title("P_FLIP from 3.3 V at tt (flip bench)")
+    upper.set_title("P_FLIP at tt (flip bench, vflip 3.3)")
     upper.legend(fontsize=7)
     upper.grid(True, alpha=0.3)
     lower.plot(micro, [value * 1e3 for value in columns["i(vlf)"]], color="k")
