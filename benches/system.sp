@@ -51,6 +51,26 @@ let flips = mean(flip_starts) * length(flip_starts)
 let converts = mean(convert_starts) * length(convert_starts)
 print flips converts
 
+* Mean CP levels at the mode edges in the window, for the energy model
+* A convert phase starts at the detected level, a flip at the end level, and
+* CP sits at the landing level as the flip ends.
+let cp_level = abs(v(p) - v(n))
+let cp_late = cp_level[1,points-1]
+let flip_ends = ((flipping[0,points-2] - flipping[1,points-1]) gt 0.5) * late
+let landings = mean(flip_ends) * length(flip_ends)
+if converts > 0
+  let detect_v = mean(cp_late * convert_starts) * length(convert_starts) / converts
+  print detect_v
+end
+if flips > 0
+  let end_v = mean(cp_late * flip_starts) * length(flip_starts) / flips
+  print end_v
+end
+if landings > 0
+  let landing_v = mean(cp_late * flip_ends) * length(flip_ends) / landings
+  print landing_v
+end
+
 * Node range and reverse coil current
 let nodes_high = vecmax(v(p))
 let nodes_low = vecmin(v(p))

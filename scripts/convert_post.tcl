@@ -117,7 +117,8 @@ proc pulse_figures {table from to} {
     waveform::figure dead_time_min_ns [expr {[tcl::mathfunc::min {*}$dead] * 1e9}]
 }
 
-set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
+# The folder given comes first, so a command bench can read a run of its own
+set folder [expr {$argc ? [lindex $argv 0] : [info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
 if {$folder eq ""} {
     puts stderr "usage: tclsh convert_post.tcl FOLDER (or SIGNOFF_DIR set)"
     exit 2

@@ -109,54 +109,72 @@ proc trimmed::benchDeck {deck root header netlist codes path} {
     close $handle
 }
 
-proc trimmed::main {deck {given {}}} {
-    set root [pwd]
-    set deck [file normalize $deck]
-    trim::setup
-    set directory [dict get $trim::environment directory]
-    set header [dict get $trim::environment header]
-    set netlist [dict get $trim::environment netlist]
-
-    # Trim on the tester, unless the codes are given
+# Trim the die on the tester, unless the codes are given
+proc trimmed::codes {given} {
     if {[llength $given]} {
         lassign $given phase trimP trimN
-        set codes [dict create phase $phase trimP $trimP trimN $trimN]
         puts "trimmed: codes given, no trim"
-    } else {
-        set testerHeader [file join $directory header_tester.spice]
-        testerHeader $header $testerHeader
-        dict set trim::environment header $testerHeader
-        puts "trimmed: trimming at $trimmed::trimTemperature C"
-        set codes [trim::run trim::simulate]
-        puts "trimmed: $trim::runs tester runs"
-        puts [format "trim_phase_code = %d" [dict get $codes phase]]
-        puts [format "trim_p_code = %d" [dict get $codes trimP]]
-        puts [format "trim_n_code = %d" [dict get $codes trimN]]
-        puts [format "trim_error_pct = %.3f" [dict get $codes error]]
+        return [dict create phase $phase trimP $trimP trimN $trimN]
     }
+    set directory [dict get $trim::environment directory]
+    set header [dict get $trim::environment header]
+    set testerHeader [file join $directory header_tester.spice]
+    testerHeader $header $testerHeader
+    dict set trim::environment header $testerHeader
+    puts "trimmed: trimming at $trimmed::trimTemperature C"
+    set codes [trim::run trim::simulate]
+    dict set trim::environment header $header
+    puts "trimmed: $trim::runs tester runs"
+    puts [format "trim_phase_code = %d" [dict get $codes phase]]
+    puts [format "trim_p_code = %d" [dict get $codes trimP]]
+    puts [format "trim_n_code = %d" [dict get $codes trimN]]
+    puts [format "trim_error_pct = %.3f" [dict get $codes error]]
+    return $codes
+}
 
-    # Run the bench at the corner
-    set run [file join $directory run.sp]
-    set log [file join $directory run.log]
-    benchDeck $deck $root $header $netlist $codes $run
+# Run a bench deck at the corner with the codes, in a folder of its own
+#
+# The deck is written as run.sp and its log as run.log in that folder, and
+# the log's text is returned once no line in it marks a failed run.
+proc trimmed::simulate {deck root codes folder} {
+    set header [dict get $trim::environment header]
+    set netlist [dict get $trim::environment netlist]
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set run [file join $folder run.sp]
+    set log [file join $folder run.log]
+    benchDeck [file normalize $deck] $root $header $netlist $codes $run
     puts "trimmed: running [file tail $deck] with PHASE [dict get $codes phase],\
         TRIM_P [dict get $codes trimP], TRIM_N [dict get $codes trimN]"
-    cd $directory
-    set status [catch {exec ngspice -b [file tail $run] > $log 2>@1} message]
-    cd $root
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > $log 2>@1} message]
+    cd $here
     set handle [open $log]
     set text [read $handle]
     close $handle
-    puts $text
     if {$status} {
+        puts $text
         error "simulation failed: $message"
     }
     foreach pattern {{timestep too small} {simulation\(s\) aborted} {^\s*Error:.*\mfatal\M}} {
         if {[regexp -line -nocase $pattern $text match]} {
+            puts $text
             error "simulation failed: $match"
         }
     }
-    puts [format "cpu_min = %.3f" [runtime::cpu_minutes $log]]
+    return $text
+}
+
+proc trimmed::main {deck {given {}}} {
+    set root [pwd]
+    trim::setup
+    set codes [codes $given]
+
+    # Run the bench at the corner
+    set directory [dict get $trim::environment directory]
+    puts [simulate $deck $root $codes $directory]
+    puts [format "cpu_min = %.3f" [runtime::cpu_minutes [file join $directory run.log]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
