@@ -25,6 +25,7 @@ module sliph_model;
     logic converts;
     logic valid;
     integer half_cycles;
+    integer period;
     logic evaluate = 1'b0;
     string file;
     bit ok;
@@ -38,7 +39,7 @@ module sliph_model;
         .end_drop(end_drop), .quiescent(quiescent), .lag(lag), .evaluate(evaluate),
         .detect_level(detect_level), .peak_level(peak_level), .end_level(end_level), .start_level(start_level),
         .flip_phase(flip_phase), .from_cp(from_cp), .energy(energy), .power(power), .converts(converts),
-        .valid(valid), .half_cycles(half_cycles));
+        .valid(valid), .half_cycles(half_cycles), .period(period));
 
     initial begin
         // Read the parameter file
@@ -54,7 +55,7 @@ module sliph_model;
         #1;
         if (valid !== 1'b1 || (converts !== 1'b0 && converts !== 1'b1))
             $fatal(1, "sliph_model: error: no valid steady state");
-        $display("sliph_model: flips repeat after %0d half cycles", half_cycles);
+        $display("sliph_model: steady state after %0d half cycles", half_cycles);
 
         // Print the figures
         $display("detect_v = %0.6g", detect_level);
@@ -63,6 +64,7 @@ module sliph_model;
         $display("start_v = %0.6g", start_level);
         $display("flip_phase_deg = %0.6g", flip_phase * 180.0 / 3.14159265358979323846);
         $display("converts = %0d", converts);
+        $display("repeat_half_cycles = %0d", period);
         $display("from_cp_nj = %0.6g", from_cp * 1e9);
         $display("energy_nj = %0.6g", energy * 1e9);
         $display("power_uw = %0.6g", power * 1e6);

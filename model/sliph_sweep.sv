@@ -30,12 +30,14 @@ module sliph_sweep;
     logic converts;
     logic valid;
     integer half_cycles;
+    integer period;
     logic evaluate = 1'b0;
 
     real energies [LEVELS][FREQUENCIES];
     real powers [LEVELS][FREQUENCIES];
     real peaks [LEVELS][FREQUENCIES];
     bit converting [LEVELS][FREQUENCIES];
+    bit skipping [LEVELS][FREQUENCIES];
     integer failures = 0;
     integer i;
     integer j;
@@ -52,10 +54,11 @@ module sliph_sweep;
         .end_drop(end_drop), .quiescent(quiescent), .lag(lag), .evaluate(evaluate),
         .detect_level(detect_level), .peak_level(peak_level), .end_level(end_level), .start_level(start_level),
         .flip_phase(flip_phase), .from_cp(from_cp), .energy(energy), .power(power), .converts(converts),
-        .valid(valid), .half_cycles(half_cycles));
+        .valid(valid), .half_cycles(half_cycles), .period(period));
 
     // Print one table, a row for each level
-    // A trailing dash marks a point where the peak stays below the conversion level.
+    // A trailing dash marks a point where the peak stays below the conversion level,
+    // and a star one where CP converts in some half cycles only.
     task automatic print_table(input string title, input integer which);
         real value;
 
@@ -69,7 +72,7 @@ module sliph_sweep;
             row = $sformatf("%-10.2f", 1.0 + 0.05 * i);
             for (j = 0; j < FREQUENCIES; j = j + 1) begin
                 value = which == 0 ? energies[i][j] : which == 1 ? powers[i][j] : peaks[i][j];
-                row = {row, $sformatf("%8.2f%s", value, converting[i][j] ? " " : "-")};
+                row = {row, $sformatf("%8.2f%s", value, !converting[i][j] ? "-" : skipping[i][j] ? "*" : " ")};
             end
             $display("%s", row);
         end
@@ -102,6 +105,7 @@ module sliph_sweep;
                 powers[i][j] = power * 1e6;
                 peaks[i][j] = detect_level;
                 converting[i][j] = converts;
+                skipping[i][j] = period > 1;
             end
         end
 

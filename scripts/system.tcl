@@ -28,7 +28,7 @@ namespace eval system {
     variable halfFigures {detect_v end_v landing_v trip_v load_na from_cp_nj net_nj pulses}
 
     # Model figures, printed with a prefix
-    variable modelFigures {detect_v peak_v end_v start_v flip_phase_deg converts from_cp_nj energy_nj power_uw}
+    variable modelFigures {detect_v peak_v end_v start_v flip_phase_deg converts repeat_half_cycles from_cp_nj energy_nj power_uw}
 }
 
 # Figures that a run printed as name = value, the last value of each name
@@ -188,6 +188,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh scripts/system.tcl ?-codes PHASE,TRIM_P,TRIM_N?"
         exit 1
     }
+
+    # Report each step as it ends, though the output goes to a file
+    fconfigure stdout -buffering line
     if {[catch {system::main $given} message]} {
         puts stderr "system: error: $message"
         exit 1
