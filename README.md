@@ -117,7 +117,7 @@ The drawn ZCD's own configuration (`signoff/zcd.toml`) judges its DRC, LVS and e
 
 ## Tools
 
-You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model and the Icarus shim), xschem, Magic, Yosys with read_slang, Icarus Verilog, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`. Sign-off uses the project's `signoff` command, which judges every bench against the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model and the Icarus shim), xschem, Magic, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`. `make plots` also installs matplotlib from PyPI into `build/plot/venv`. Sign-off uses the project's `signoff` command, which judges every bench against the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Commands
 
@@ -126,6 +126,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
 | `make test` | builds everything from source, runs the Tcl tests, `make model` and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
 | `make logic` | runs the controller's two self-checking benches, the one with behavioural detectors and the one around the energy model, on the RTL and on the mapped netlist |
+| `make flow` | takes the controller's mapped netlist through the kit's stock OpenROAD flow (`flow/flow.sh`, slow and fast Liberty corners, 5% derate) and prints the route violations, the worst slack at each corner and the derate |
 | `make model` | runs the energy model's self-check in Icarus, then the model at the typical parameters (`doc/model.rst`) |
 | `make model-sweep` | prints the model's energy per cycle against conversion level (1.0 to 1.4 VBAT) and vibration frequency (100 to 400 Hz) at the typical parameters |
 | `make capital_path` | copies the built tree under a folder with capitals and runs a 3 us whole-circuit bench there, as a deck and through `scripts/trimmed.tcl`, failing if the event-driven controller does not leave reset (part of `make test`) |
@@ -145,6 +146,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `layout/` | the Magic script that draws the ZCD |
 | `spice/` | the power stage and the top, hand-written SPICE above the leaves |
 | `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbenches, one of them driven by a time-domain harvester view on the energy model |
+| `flow/` | the controller's stock-flow configuration, constraints (every trigger a clock) and the script that runs it and times each corner |
 | `model/` | the real-number energy model in SystemVerilog, its self-check, its sweep and the typical parameter file |
 | `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
 | `benches/` | ngspice benches |
