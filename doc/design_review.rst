@@ -44,7 +44,7 @@ Serious findings
      - The whole-circuit run takes about 16 CPU minutes, so repeating it for the model and for faults breaks the CI budget.
      - serious
      - One system bench per corner prints power and the model error. Faults aim at the block benches.
-     - ``system`` bench (prints ``cpu_min``); see L1
+     - ``system`` bench (prints ``cpu_min``, the half cycle's ``half_cpu_min`` and ``model_error_pct``); see L1
 
 Minor findings
 --------------
@@ -67,7 +67,7 @@ Minor findings
      - Budget 80 pJ per pulse and 20 ohm per pair.
    * - R10
      - The last pulse undershoots VR by 30 to 110 mV, so a model that flips from VR is 4% off.
-     - The model takes the level where conversion ends from the convert bench.
+     - The model takes the level where conversion ends from the half cycle that the ``system`` bench runs at each corner, 0.145 to 0.181 V below the level detector's trip.
    * - R11
      - With CS discharged at the start of a flip bench the ZCD ends the flip after 60 ns.
      - Benches start with the filters settled or let them settle first.

@@ -123,7 +123,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 
 | Command | What it does |
 |---|---|
-| `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
+| `make system` | builds the netlists and runs the whole-circuit bench at typical: the tester's trim, one half cycle that gives the energy model its parameters, the model, and the four-period run, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current, the CPU time and the model's error on energy per cycle |
 | `make test` | builds everything from source, runs the Tcl tests, `make model` and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
 | `make logic` | runs the controller's self-checking bench on the RTL and on the mapped netlist |
 | `make model` | runs the energy model's self-check in Icarus, then the model at the typical parameters (`doc/model.rst`) |
@@ -145,7 +145,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `spice/` | the power stage and the top, hand-written SPICE above the leaves |
 | `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbench |
 | `model/` | the real-number energy model in SystemVerilog, its self-check, its sweep and the typical parameter file |
-| `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
+| `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure, the system bench's runner |
 | `benches/` | ngspice benches |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro and the drawn ZCD), the copied specification limits and the open items |
