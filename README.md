@@ -123,7 +123,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 
 | Command | What it does |
 |---|---|
-| `make system` | builds the netlists and runs the whole-circuit bench at typical, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current and the CPU time |
+| `make system` | builds the netlists and runs the whole-circuit bench at typical: the tester's trim, one half cycle that gives the energy model its parameters, the model, and the four-period run, printing power, the flips and convert phases in the measured window, the node range, the most negative LB current, the CPU time and the model's error on energy per cycle |
 | `make test` | builds everything from source, runs the Tcl tests, `make model` and `make capital_path`, then `signoff run` on every configuration in `signoff/`, prints the open items and ends with `make cost` |
 | `make logic` | runs the controller's two self-checking benches, the one with behavioural detectors and the one around the energy model, on the RTL and on the mapped netlist |
 | `make flow` | takes the controller's mapped netlist through the kit's stock OpenROAD flow (`flow/flow.sh`, slow and fast Liberty corners, 5% derate) and prints the route violations, the worst slack at each corner and the derate |
@@ -148,7 +148,7 @@ You need the machine's EDA tools: ngspice (with its XSPICE d_cosim code model an
 | `rtl/`, `synth/`, `tb/` | the controller in SystemVerilog, its Yosys script and its testbenches, one of them driven by a time-domain harvester view on the energy model |
 | `flow/` | the controller's stock-flow configuration, constraints (every trigger a clock) and the script that runs it and times each corner |
 | `model/` | the real-number energy model in SystemVerilog, its self-check, its sweep and the typical parameter file |
-| `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure |
+| `scripts/` | the controller netlist writer, the writer of its event-driven view, the waveform and energy integration, the trim procedure, the system bench's runner |
 | `benches/` | ngspice benches |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro and the drawn ZCD), the copied specification limits and the open items |
