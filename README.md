@@ -55,7 +55,24 @@ The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (no
 
 ### Run cost
 
-A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. That is too long for a two-core machine within CI's two hours. The trim now loads its circuit once for each tester run (about a fifth less CPU a run) and steps each code along its bank from the bank's known slope until two measured codes bracket the target. Replayed on the 47 trims of the run of 13ae870 below, it takes 249 tester runs against 351 with the same codes and figures (5, 5 and 6 runs for the nominal die at tt, slow and fast, against 7, 7 and 9), about 52 of the trims' 180 CPU minutes less (design notes, Tester trim cost). The on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner after `make test`. The clean-clone run of 13ae870 restricted to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, so `nproc` read 6) took 1 hour 44 minutes of wall time and 607 CPU minutes (user and system, of which 603 in ngspice by `make cost`), with the system bench at 73, 62 and 84 CPU minutes and the trim bench's 20 samples at 84. For its first 48 minutes a second clean-clone run on cores 0 and 1 shared the machine, and the four-period run took more than twice the analysis time of the CI run of e6a89f4 with the same figures, for a cause not found. The two-core run was stopped unfinished, so the two-core and eight-core wall times of the present tree are not known yet (open items `system_cpu` and `ci_two_cores`).
+A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. The trim now loads its circuit once for each tester run and steps each code along its bank from the bank's known slope until two measured codes bracket the target. Replayed on the 47 trims of the run of 13ae870, it takes 249 tester runs against 351 with the same codes and figures (design notes, Tester trim cost). The on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner at the end of `make test`.
+
+The clean-clone run of 6c5f12d restricted to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME, so `nproc` read 2) passed in 3 hours 58 minutes of wall time with 474 CPU minutes (user and system), over CI's 120-minute limit, so a two-core machine cannot land the sign-off yet (open item `ci_two_cores`). It ran before the new trim search, the energy model in the system bench and the controller flow were merged, and it shared the machine with one to four single-thread simulations on the other cores, and for its last 45 minutes with a six-core clean-clone run. By `make cost` it spent 471 minutes in ngspice:
+
+| Bench | CPU minutes (tt, slow, fast) |
+|---|---|
+| system | 139 (46.7, 37.3, 55.2) |
+| flip_pair | 84 |
+| level_latch | 51 |
+| trim (20 samples) | 48 |
+| reset | 35 |
+| ramp | 32 |
+| convert | 24 |
+| flip | 22 |
+| powerup | 21 |
+| flip timer fault, vot, zcd, quiescent, peak, ZCD ring | 15 |
+
+The same tester deck took 14.8 s of CPU alone on one core, 17.4 s beside a second simulation and up to 28 s with one on each of the eight cores (design notes, Machine load), so these figures are above what a quiet two-core machine would give. The four-period runs alone take more than half of a two-core machine's 200 core-minutes in 100 minutes, so the two-core target waits for `system_cpu`. The clean-clone run of 13ae870 on six cores (cores 2 to 7, beside the first two-core attempt) took 1 hour 44 minutes and 607 CPU minutes.
 
 ### Every row
 
