@@ -229,7 +229,7 @@ The corners landing was read as netlists, RTL, benches and logs, and its sign-of
      - A clean-clone CI run cost about 394 CPU minutes (the four-period system run about 129, the tester's trim repeated in every flipping bench about 124), which on a two-core machine exceeds CI's 120-minute limit.
      - serious
      - Partly mended. The tester's trim loads its circuit once a run and steps each code along its bank from the bank's known slope until two measured codes bracket the target, the on-time generator bench, the ZCD recovery run and the convert bench take larger steps where no event needs small ones, and every deck prints its simulator CPU time. The four-period run, the flip pair and the supply-ramp bench are unchanged, because their time goes to edges and ringing that the design has (open items ``system_cpu`` and ``ci_two_cores``).
-     - ``make cost`` at the end of ``make test``, which prints each bench's CPU minutes at each corner; the two-core clean-clone run recorded in the README
+     - ``make cost`` at the end of ``make test``, which prints each bench's CPU minutes at each corner; the two-core clean-clone run of 6c5f12d, which passed in 3 h 58 min with 474 CPU minutes on a shared machine, still over the limit (open items ``system_cpu`` and ``ci_two_cores``)
    * - C11
      - From a checkout whose path holds capital letters the event-driven controller cannot start, because ngspice lowercases the d_cosim model card and the Icarus image is then not found.
      - serious
