@@ -245,14 +245,14 @@ The corners are typical (tt process, battery 3.3 V, VDD 1.8 V, 27 C), slow (ss, 
      - 23.1
      - ns
 
-The model's agreement with the transistors and the controller's timing after the stock flow are not signed off yet (open items ``model_agreement`` and ``flow``). The README lists every row of the sign-off at each corner.
+The system bench also runs the real-number model on parameters from its own half-cycle block run and compares it with the transistors on energy per cycle. In ``signoff sim`` runs of the system bench the model read 2.14% from the transistors at tt (tree of 25efc90), and 3.75% at slow and 0.19% at fast (tree of a836e4b, which changed how the model settles), against at most 10%. After the stock flow the controller routes with no violation and keeps 0.907 ns of slack at the slow Liberty corner and 0.301 ns at the fast one with a 5% derate (``make flow``). The README lists every row of the sign-off at each corner.
 
 Typical curves
 --------------
 
 .. figure:: datasheet_energy.png
 
-   Net energy into the battery per vibration cycle against the conversion level, at seven vibration frequencies, from the real-number model at its typical parameters (``make model-sweep``, drawn by ``make plots``). The star is the whole circuit on transistors at tt, 224 Hz and a level of 1.12 (the ``system`` bench's power over 224 Hz, clean-clone run of 13ae870). The model does not yet take its parameters from block runs at each corner.
+   Net energy into the battery per vibration cycle against the conversion level, at seven vibration frequencies, from the real-number model at its typical parameters (``make model-sweep``, drawn by ``make plots``). The typical parameters come from the ``system`` bench's half-cycle block run at tt (``model/typical.par``). At the highest levels and frequencies CP skips some conversions (``make model-sweep`` marks them). The star is the whole circuit on transistors at tt, 224 Hz and a level of 1.12 (the ``system`` bench's power over 224 Hz, clean-clone run of 13ae870).
 
 .. figure:: datasheet_zcd_error.png
 
@@ -260,11 +260,11 @@ Typical curves
 
 .. figure:: datasheet_flip.png
 
-   A P_FLIP at tt from 3.19 V (the case named vflip 3.3): P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
+   A P_FLIP at tt from 3.19 V (the case named vflip 3.3): P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (``signoff sim signoff/sliph.toml flip --corner tt --at vflip=3.3`` on the tree of 052ee3e, drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
 
 .. figure:: datasheet_convert.png
 
-   One P_CONVERT at tt: P falls toward the end level in buck pulses of 2.2 to 3.9 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
+   One P_CONVERT at tt (clean-clone run of 13ae870): P falls toward the end level in buck pulses of 2.2 to 3.9 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
 
 .. figure:: zcd_layout.png
 

@@ -43,8 +43,9 @@ def sweep_table(text, title):
         fields = line.split()
         if not fields:
             break
+        # A trailing - marks a point that never converts and * one that skips conversions
         try:
-            values = [float(value) for value in fields]
+            values = [float(fields[0])] + [float(value.rstrip("-*")) for value in fields[1:]]
         except ValueError:
             fail(f"unparsed sweep line: {line}")
         if len(values) != len(frequencies) + 1:
