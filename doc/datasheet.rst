@@ -245,7 +245,7 @@ The corners are typical (tt process, battery 3.3 V, VDD 1.8 V, 27 C), slow (ss, 
      - 23.1
      - ns
 
-The system bench also runs the real-number model on parameters from its own half-cycle block run and compares it with the transistors on energy per cycle. In ``signoff sim`` runs of the system bench the model read 2.14% from the transistors at tt (tree of 25efc90), and 3.75% at slow and 0.19% at fast (tree of a836e4b, which changed how the model settles), against at most 10%. After the stock flow the controller routes with no violation and keeps 0.907 ns of slack at the slow Liberty corner and 0.301 ns at the fast one with a 5% derate (``make flow``). The README lists every row of the sign-off at each corner.
+The system bench also runs the real-number model on parameters from its own half-cycle block run and compares it with the transistors on energy per cycle. In ``signoff sim`` runs of the system bench the model read 2.14% from the transistors at tt (tree of 25efc90; the model of a836e4b gives the same 64.96 nJ on that run's parameter file), and 3.75% at slow and 0.19% at fast (tree of a836e4b), against at most 10%. After the stock flow the controller routes with no violation and keeps 0.907 ns of slack at the slow Liberty corner and 0.301 ns at the fast one with a 5% derate (``make flow``). The README lists every row of the sign-off at each corner.
 
 Typical curves
 --------------
