@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents, the open list and the tester's trim search, whose new search a replay of that run's tester rings shows to choose the same codes) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents, the open list and the tester's trim search, whose new search a replay of that run's tester rings shows to choose the same codes) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The commits after 6c5f12d add the energy model and the system bench that runs it on its own half-cycle block run, the controller bench around the model, the controller's stock flow, the planted logic and quiescent power faults, the cheaper trim search and the datasheet. They were run bench by bench through `signoff sim` and their own tests (model error 2.14, 3.75 and 0.19% at tt, slow and fast, flow slack 0.907 and 0.301 ns at the slow and fast Liberty corners with no route violation, design notes), and no clean-clone run of them had ended when this was written. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
