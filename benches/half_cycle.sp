@@ -25,6 +25,7 @@ SLIPH half-cycle bench: one P_CHARGE, P_CONVERT and P_FLIP from a flip landing
 .tran 1u 2.5m 0 1u
 .save v(p) v(n) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) @ip[current] @rp[i]
 + v(state0) v(state1) v(state2) v(xdut.above) v(xdut.xpower.cshp) v(xdut.xpower.ghp) v(xdut.xpower.gls)
++ i(vlf) v(xdut.zcp_slow) v(xdut.zcn_slow)
 
 .control
 run
@@ -97,6 +98,9 @@ let vgs_low = v(xdut.xpower.gls)
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(p) v(n) v(bat_cell) i(vbat) i(vvdd) i(vcp) i(vlb) vsg_high vgs_low
+
+* Table for the ZCD edge against the LF current zero
+wrdata flip_edge.dat v(state0) v(state1) v(state2) i(vlf) v(xdut.zcp_slow) v(xdut.zcn_slow)
 rusage time
 
 * Simulator CPU time for make cost

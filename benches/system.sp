@@ -30,6 +30,7 @@ SLIPH system bench: four vibration periods into the battery
 .tran 1u 17.857m 0 5u
 .save v(p) v(n) v(lxf) v(lxb) v(bat_cell) i(vbat) i(vvdd) i(vlb) i(vlf) v(state0) v(state1) v(state2)
 + v(xdut.xpower.csf) v(xdut.xpower.cshp) v(xdut.xpower.cshn) v(xdut.xpower.csdmp) v(xdut.xpower.cscl)
++ v(xdut.zcp_slow) v(xdut.zcn_slow)
 
 .control
 run
@@ -90,6 +91,11 @@ print node_max_v node_min_v
 meas tran lb_min min i(vlb)
 let lb_min_ma = lb_min * 1e3
 print lb_min_ma
+
+* Table for the ZCD edge against the LF current zero
+set wr_singlescale
+set wr_vecnames
+wrdata flip_edge.dat v(state0) v(state1) v(state2) i(vlf) v(xdut.zcp_slow) v(xdut.zcn_slow)
 rusage time
 
 * Simulator CPU time for make cost

@@ -1,6 +1,7 @@
 # Whole circuit against the energy model
 
 source [file join [file dirname [file normalize [info script]]] trimmed.tcl]
+source [file join [file dirname [file normalize [info script]]] flip_edge.tcl]
 
 namespace eval system {
     variable scripts [file dirname [file normalize [info script]]]
@@ -29,6 +30,13 @@ namespace eval system {
 
     # Model figures, printed with a prefix
     variable modelFigures {detect_v peak_v end_v start_v flip_phase_deg converts repeat_half_cycles from_cp_nj energy_nj power_uw}
+
+    # ZCD edge of the three-sigma die after trim beyond the nominal die's, in % of
+    # the half period. It is the trim bench's three sigma about the mean of its 20
+    # samples at tt less the nominal die's error there (5.105 and 4.051 in
+    # signoff sim runs on 478b252), and it is added to the nominal die's worst
+    # edge, because a whole-circuit run of every sample costs too much.
+    variable zcdSpread 1.054
 }
 
 # Figures that a run printed as name = value, the last value of each name
@@ -120,6 +128,12 @@ proc system::model {root folder parameterFile} {
     return $figures
 }
 
+# Worst ZCD edge of the flips after a convert phase in a run folder's table
+proc system::flipEdges {folder label} {
+    set table [waveform::read_table [file join $folder flip_edge.dat]]
+    flipedge::report [flipedge::flips $table [dict get $trim::environment vlogic]] $label
+}
+
 # Signed model error on energy per cycle, in % of the run's energy
 proc system::modelError {modelEnergy energy} {
     if {$energy <= 0} {
@@ -140,6 +154,7 @@ proc system::main {given} {
     # Model parameters from the half cycle
     puts "system: half cycle at the $corner corner"
     set half [halfCycle $root $codes [file join $directory half_cycle]]
+    set halfEdge [flipEdges [file join $directory half_cycle] "half cycle"]
     set parameterFile [file join $directory model corner.par]
     file mkdir [file dirname $parameterFile]
     writeParameters $half $corner $parameterFile
@@ -158,6 +173,16 @@ proc system::main {given} {
     puts [format "cpu_min = %.3f" [runtime::cpu_minutes [file join $directory run.log]]]
     set measured [figures $text]
     require $measured {power_uw} "the four-period run"
+
+    # ZCD edge after a convert phase, the nominal die's worst plus the mismatch spread
+    variable zcdSpread
+    set edges [lsearch -all -inline -not [list $halfEdge [flipEdges $directory "four-period run"]] {}]
+    if {![llength $edges]} {
+        error "no flip after a convert phase, so the ZCD edge after one is not measured"
+    }
+    set nominal [tcl::mathfunc::max {*}$edges]
+    puts [format "zcd_convert_nominal_pct = %.3f" $nominal]
+    puts [format "zcd_convert_pct = %.3f" [expr {$nominal + $zcdSpread}]]
 
     # Energy per cycle against the model
     set energy [expr {[dict get $measured power_uw] / [dict get $half frequency_hz] * 1e3}]

@@ -18,7 +18,10 @@ proc waveform::read_table {path} {
     if {$width < 2 || [string is double -strict [lindex $names 0]]} {
         error "$path has no header of vector names"
     }
-    set columns [lrepeat $width {}]
+    # Each column grows in a variable of its own, so appending stays cheap
+    for {set index 0} {$index < $width} {incr index} {
+        set growing($index) {}
+    }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -26,13 +29,18 @@ proc waveform::read_table {path} {
         if {[llength $values] != $width} {
             error "$path line $number has [llength $values] values, not $width"
         }
-        for {set index 0} {$index < $width} {incr index} {
-            set value [lindex $values $index]
+        set index 0
+        foreach value $values {
             if {![string is double -strict $value]} {
                 error "$path line $number: '$value' is not a number"
             }
-            lset columns $index [linsert [lindex $columns $index] end $value]
+            lappend growing($index) $value
+            incr index
         }
+    }
+    set columns {}
+    for {set index 0} {$index < $width} {incr index} {
+        lappend columns $growing($index)
     }
     set table [dict create]
     foreach name $names column $columns {
