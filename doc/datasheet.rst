@@ -268,6 +268,6 @@ Typical curves
 
 .. figure:: zcd_layout.png
 
-   Layout of the ZCD pair with its phase bank, 408 by 460 um (``make picture``).
+   Layout of the ZCD pair with its phase bank, 446 by 472 um (``make picture``).
 
 Not drawn yet: the power against battery voltage at each corner, which needs a four-period whole-circuit run at each battery voltage and corner, outside CI, and a second transistor point on the model's curve. Both stand in the open items (``datasheet``).

@@ -133,6 +133,42 @@ Zero-crossing detector
    * - The tester's trim found no PHASE code at fast (27 C on the ff process with low resistors and capacitors): code 15 still left the amplitude-independent advance at 4.07% against a 4% target, and a saturated code fails the trim (``flip`` bench, ``--corner fast``).
      - RS put the nominal edge at PHASE 8, with 14 of 22 units fixed, so the bank reached only 1.32 of nominal CS while RS times CS falls to about 0.75 of nominal there.
      - The bank is re-centred so that the nominal edge sits at PHASE 6 and the bank spans about 0.70 to 1.45 of nominal CS (first RS to 700 um on the schematic, then the drawn values in the ZCD layout section below). On the schematic the fast trim then picked PHASE 12. The untrimmed figure is taken at PHASE 6 and the mid TRIM code.
+   * - In the whole circuit at slow, every N_FLIP that followed an N_CONVERT ended 8.6 to 9.3% of the half period before the LF current zero, against about 5% for a flip from a settled level (``system`` bench, four-period run, row ``zcd_after_convert``).
+     - M reached P and N through CMTOP and CMBOTTOM on P' and N', so a step of P moved it by a third of its DC weight, and the 1.3 pF of xhigh_po on M, with about 30 Mohm, held the rest for some 70 us. After a convert phase from 4.3 to 3.2 V, M sat 85 mV above its settled level as the flip started, so S crossed it early (step deck on the extracted cell). P' also lagged by 30 mV, because RS, CS and the xhigh_po load it as well.
+     - M is a compensated divider: CMP from P, CMN from N and CMG to VSS, each matched to its xhigh_po leg with the xhigh_po, wiring and input capacitance of M counted in the ground share. The lower attenuator legs go from 80 to 70 units for their own load. A 1.2 V step of P or N now leaves M within 0.5 mV of its settled level at tt (2 and 5 mV at slow and fast) and P' within 2 mV. See M divider sizing below.
+
+M divider sizing
+----------------
+
+Once M follows P and N, its weights set the edge of every flip, not only its start. Each attempt below is the drawn cell with the resistors matched to its capacitors (step deck), trimmed at 27 C on each corner's process (``trim`` bench, nominal die), and gives the PHASE codes at slow, tt and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - CMP, CMN, CMG and fixed CS, in units; weights of P and N
+     - PHASE codes
+     - Result
+   * - 7, 10, 3 and 8 on the schematic; 0.115 and 0.165
+     - none at tt
+     - The weights that match the old divider's edge in a simple model. On the schematic code 15 still left 6.5% against 4%, about four codes earlier than the old divider.
+   * - 7, 9, 4 and 8; 0.110 and 0.126, before the resistors were matched (M 5 mV low after a step)
+     - 3, 5, 13
+     - The in-circuit edge after a convert phase (``half_cycle`` deck) was 2.6, 3.2 and 1.9% early against 3.4, 3.7 and 3.3% for a settled flip (``flip`` deck) at tt, slow and fast.
+   * - 7, 8, 9 and 8; 0.113 and 0.124
+     - 3, 5, 13
+     - Kept. 20 mismatch samples at tt all choose PHASE 5, with 5.40% after trim, but at PHASE 6, the old untrimmed code, one sample fired late. The edge after a convert phase is 2.6, 3.2 and 1.8% early against 3.6, 3.7 and 3.4% for a settled flip at tt, slow and fast (``half_cycle`` and ``flip`` decks at the codes above).
+   * - 7, 8, 9 and 7
+     - 4, 7, none
+     - At fast PHASE 13, 14 and 15 ring at 4.59, 4.16 and 4.56%, so the bank cannot reach 4% there.
+   * - 7, 7, 10 with fixed CS 7, 6 and 5; 0.107 and 0.107
+     - 2, 4, 9; 3, 5, 11; 4, 6, 12
+     - With fixed CS 4 the fast trim found no code again. With 5 the untrimmed error at tt averaged about 9% over 19 of 20 samples and one fired late, because the lower weight of N flattens the S minus M crossing and a comparator offset moves the edge further.
+   * - 7, 6, 11 with fixed CS 6, 3 and 2; 0.102 and 0.087
+     - 1, 3, 8; 4, 6, 10; 4, 8, 12
+     - With fixed CS 2 and the resistors matched (5, 8, 13), two of 20 samples at tt saturated TRIM_N at 15.
+
+The kept divider puts the typical die at PHASE 5, so the untrimmed die is now judged at PHASE 5 and the mid TRIM code (5.89%, 3 sigma of 20 samples). Its in-circuit edge is given in the datasheet.
 
 ZCD layout
 ----------
@@ -240,7 +276,7 @@ The whole-circuit benches (``system``, ``flip``, ``convert`` and ``powerup``) no
      - A truncation tolerance of 3 (``xtrtol=3``) ran the first 6 ms in 381 s against 650 s with the battery charge 0.3% apart, but at fast the peak detector's blanking timer then jumped over its threshold 61 us after a flip, pkn fired in the post-flip dip, and the window held 8 flips and 2 converts (3.99 uW). The bench stays at a tolerance of 1 with a bound of 120 minutes, and the 10-minute target stays open (``system_cpu``).
    * - The reset bench's pulse case stopped at its first time point at fast (``reset``, ``--corner fast``, ``reset_case=1``).
      - The operating point put the M node of the N-side ZCD at -6.3e14 V. M connects only through three res_xhigh_po legs (45, 24.2 and 7.9 mm), and the kit's model scales their body resistance by 1.1228 - 0.1228 ``sqrt(1 + (1.304 |V| Efac)^2)``, which turns negative beyond a few hundred kV, so Newton found a second, false solution. A 1 Tohm shunt on every node, tried first, moved that solution without removing it, and P then climbed to 20 V.
-     - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. In a later clean-clone CI run the flip bench at tt from 3.3 V settled the same way, with M at 82 kV, and stopped at 0.68 ms with a node at 24 V, so the ``system``, ``flip``, ``convert`` and ``flip_pair`` benches now set both M nodes the same way, and the flip run then starts with M at 0.54 V. The level detector's xhigh_po chains have no such guard and stand in the open items (``false_op``).
+     - A ``.nodeset`` on both M nodes near their divider level (0.117 and 0.217 of the starting P, now 0.113 and 0.124 with the matched divider). The operating point then gives 0.476 and 0.885 V there, and the case runs at every corner. In a later clean-clone CI run the flip bench at tt from 3.3 V settled the same way, with M at 82 kV, and stopped at 0.68 ms with a node at 24 V, so the ``system``, ``flip``, ``convert`` and ``flip_pair`` benches now set both M nodes the same way, and the flip run then starts with M at 0.54 V. The level detector's xhigh_po chains have no such guard and stand in the open items (``false_op``).
 
 
 Whole-circuit run time

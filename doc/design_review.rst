@@ -235,3 +235,8 @@ The corners landing was read as netlists, RTL, benches and logs, and its sign-of
      - serious
      - The bench runner links the image into the run folder and names it there in lower case, as signoff does for the decks that it runs itself.
      - ``make capital_path`` (part of ``make test``), which runs a short whole-circuit bench as a deck and through the runner from a copy of the tree under ``Checkout/SLIPH``
+   * - C12
+     - At slow, flips after a convert phase fired 9.3% early, because M kept the CP peak level.
+     - serious
+     - M became a compensated divider that follows P and N.
+     - row ``zcd_after_convert`` (``system`` bench)

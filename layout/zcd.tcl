@@ -619,8 +619,8 @@ foreach {device total segments netA netB gap} {
     res_xhigh_po_0p35 17500 58  NSCALED  N       2.0
     res_xhigh_po_0p35 8750  30  VSS      NSCALED 2.0
     res_xhigh_po_0p35 45000 150 M        P       2.0
-    res_xhigh_po_0p35 7900  26  VSS      M       2.0
-    res_xhigh_po_0p35 24200 80  M        N       4.0
+    res_xhigh_po_0p35 6641  22  VSS      M       2.0
+    res_xhigh_po_0p35 41032 130 M        N       4.0
     res_high_po_0p35  658.8 4   S        PSCALED 2.0
 } {
     lassign [zcd::resistor $device $total $segments $netA $netB $x 1.0] pins east north
@@ -635,10 +635,13 @@ lassign [zcd::channel $resistorPins sd [expr {$fieldTop + 1.0}] 0.6] places last
 zcd::wire $resistorPins sd $places
 set yCursor [expr {$last + 1.5}]
 
+# The lower legs are 70 units, not 80, because the xhigh_po, the RS and CS
+# branch and the wiring load each attenuator's middle node with about ten more.
 puts "zcd: attenuators"
 set rowY [expr {$fieldTop - 140.0}]
-foreach {top bottom} {PSCALED VSS NSCALED VSS P PSCALED N NSCALED NSCALED VSS PSCALED VSS} {
-    set capEast [zcd::capRow $top $bottom 40 3.0 $rowY]
+set capEast 0
+foreach {top bottom units} {PSCALED VSS 40 NSCALED VSS 40 P PSCALED 40 N NSCALED 40 NSCALED VSS 30 PSCALED VSS 30} {
+    set capEast [expr {max($capEast, [zcd::capRow $top $bottom $units 3.0 $rowY])}]
     set rowY [expr {$rowY + 8.8}]
 }
 
@@ -654,12 +657,13 @@ set csCells [zcd::centroid 4 6 {
 set arrayX [expr {$fieldEast - 52.0}]
 lassign [zcd::capArray $csCells {NSCALED S} {NSCALED BANK0 BANK1 BANK2 BANK3} $arrayX [expr {$fieldTop - 86.0}]] csEast csNorth
 
-# M divider: CMTOP and CMBOTTOM split the centre pair, dummies on PSCALED
-set mCells [zcd::centroid 4 5 {
-    {PSCALED M} 6
-    {M NSCALED} 12
-} {{PSCALED M} {M NSCALED}} {PSCALED PSCALED} {PSCALED PSCALED}]
-lassign [zcd::capArray $mCells {PSCALED M} {M NSCALED} $arrayX [expr {$csNorth + 2.0}]] mEast mNorth
+# M divider: CMP and CMG split the centre pair, dummies on P
+set mCells [zcd::centroid 4 6 {
+    {P M} 6
+    {M N} 8
+    {M VSS} 8
+} {{P M} {M VSS}} {P P} {P P}]
+lassign [zcd::capArray $mCells {P M} {M N VSS} $arrayX [expr {$csNorth + 2.0}]] mEast mNorth
 set arrayEast [expr {max($csEast, $mEast)}]
 
 puts "zcd: transistors"

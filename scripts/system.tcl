@@ -33,10 +33,11 @@ namespace eval system {
 
     # ZCD edge of the three-sigma die after trim beyond the nominal die's, in % of
     # the half period. It is the trim bench's three sigma about the mean of its 20
-    # samples at tt less the nominal die's error there (5.105 and 4.051 in
-    # signoff sim runs on 478b252), and it is added to the nominal die's worst
-    # edge, because a whole-circuit run of every sample costs too much.
-    variable zcdSpread 1.054
+    # samples at tt less the nominal die's error there (5.398 and 4.305 in
+    # signoff sim runs of the trim bench on the drawn ZCD with the matched M
+    # divider), and it is added to the nominal die's worst edge, because a
+    # whole-circuit run of every sample costs too much.
+    variable zcdSpread 1.093
 }
 
 # Figures that a run printed as name = value, the last value of each name

@@ -7,9 +7,10 @@
 
 namespace eval trim {
     variable target 4.0
-    variable nominalPhase 6
+    variable nominalPhase 5
     variable nominalTrim 8
-    # mean slopes a code, PHASE 6 to 10 at tt and TRIM 8 to 12 between slow and tt
+    # mean slopes a code on the first drawn ZCD, PHASE 6 to 10 at tt and TRIM 8 to 12
+    # between slow and tt; the search only starts from them
     variable bankSlope {phase 1.8 zcp 0.55 zcn 0.55}
     variable farLimit 1.5
     variable runLimit 6

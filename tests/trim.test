@@ -274,7 +274,7 @@ test run-known {PHASE then both trims found} -body {
     set result [trim::run fakeSimulator]
     list [dict get $result phase] [dict get $result trimP] [dict get $result trimN] \
         [format %.2f [dict get $result error]] [format %.2f [dict get $result untrimmed]]
-} -result {7 9 6 4.32 7.42}
+} -result {7 9 6 4.32 8.92}
 
 proc loggedSimulator {phase trimP trimN} {
     lappend ::runsMade [list $phase $trimP $trimN]
@@ -285,7 +285,7 @@ test run-sequence {PHASE 7 meets the target, TRIM takes 9/6 and 10/5} -body {
     set ::runsMade {}
     trim::run loggedSimulator
     set ::runsMade
-} -result {{6 8 8} {7 8 8} {7 9 6} {7 10 5}}
+} -result {{5 8 8} {7 8 8} {7 9 6} {7 10 5}}
 
 # The same die with RS low by a fifth, so PHASE settles near 13
 proc fastSimulator {phase trimP trimN} {
@@ -293,13 +293,13 @@ proc fastSimulator {phase trimP trimN} {
     fakeSimulator [expr {$phase - 6}] $trimP $trimN
 }
 
-test run-untrimmed-extra {the untrimmed die is measured at PHASE 6 far from the chosen code} -body {
+test run-untrimmed-extra {the untrimmed die is measured at PHASE 5 far from the chosen code} -body {
     set ::phasesRun {}
     set result [trim::run fastSimulator]
-    # PHASE 6 acts as code 0 of the fake, edges 10.5% early, zcn 2.4 trim steps early
-    list [dict get $result phase] [lsearch -all $::phasesRun 6] \
+    # PHASE 5 acts as code -1 of the fake, edges 12% early, zcn 2.4 trim steps early
+    list [dict get $result phase] [lsearch -all $::phasesRun 5] \
         [format %.2f [dict get $result untrimmed]]
-} -result {13 0 16.42}
+} -result {13 0 17.92}
 
 test run-garbled {a garbled run stops the procedure} -body {
     trim::run {apply {{phase trimP trimN} {trim::parseRings "ring zcp 2.0 early = ?"}}}
