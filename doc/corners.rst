@@ -1,7 +1,7 @@
 Crossings of the operating ranges
 =================================
 
-The sign-off corners tie the process to its own supply and temperature: slow is ss at -20 C with a 3.0 V battery, a 1.6 V logic supply and high resistors and capacitors, and fast is ff at 70 C with 3.6 V, 1.95 V and low resistors and capacitors. The specification's ranges also allow the crossings of those settings. The shortest bench of each block was run once at three crossings, outside CI, on schematic netlists (the ZCD extracted). The slow corner is already the slow and cold case at 3.0 V, so it is not repeated.
+The sign-off corners tie the process to its own supply and temperature: slow is ss at -20 C with a 3.0 V battery, a 1.6 V logic supply and high resistors and capacitors, and fast is ff at 70 C with 3.6 V, 1.95 V and low resistors and capacitors. The specification's ranges also allow the crossings of those settings. The shortest bench of each block was run once at three crossings, outside CI, on schematic netlists (the ZCD extracted). The slow corner is already the slow and cold case at 3.0 V, so it is not repeated. These runs were made before the ZCD's M became a compensated divider (066dc0e), and the ZCD and flip benches at the crossings were not run again since, so their ZCD figures are those of the earlier divider.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ SLIPH is a storage-less piezoelectric energy harvester macro on SKY130. It charg
 
 You connect the transducer between P and N, LF between P and LXF, and LB between LXB and the battery. You supply a 1.8 V logic rail, a 50 nA bias current and the ZCD trim codes that the tester's trim procedure finds for your die.
 
-Every figure below says where it comes from: the whole circuit or a block on transistors (schematic blocks, with the ZCD pair extracted from its layout, capacitance only), the ZCD's extracted layout alone, or the real-number energy model. Unless a figure names another run, it comes from the clean-clone sign-off run of commit 13ae870 on six cores (``signoff run`` through ``.ci/run``), whose row table the README holds.
+Every figure below says where it comes from: the whole circuit or a block on transistors (schematic blocks, with the ZCD pair extracted from its layout, capacitance only), the ZCD's extracted layout alone, or the real-number energy model. Unless a figure names another run, it comes from the clean-clone sign-off run of commit 066dc0e on eight cores (``signoff run`` through ``.ci/run``), whose row table the README holds.
 
 Block diagram
 -------------
@@ -168,37 +168,43 @@ The corners are typical (tt process, battery 3.3 V, VDD 1.8 V, 27 C), slow (ss, 
      - Unit
    * - Net power into the battery, last two of four periods (whole circuit)
      - at least 4
-     - 14.25
-     - 14.74
-     - 11.28
+     - 14.62
+     - 15.75
+     - 11.41
      - uW
    * - Flip efficiency from 2.0 V
      - at least 0.70
-     - 0.921
-     - 0.908
-     - 0.923
+     - 0.922
+     - 0.910
+     - 0.922
      -
    * - Flip efficiency from 3.3 V
      - at least 0.70
      - 0.897
-     - 0.880
-     - 0.908
+     - 0.881
+     - 0.907
      -
    * - Conversion efficiency of one convert phase
      - at least 70
-     - 89.7
+     - 89.6
      - 91.8
-     - 84.6
+     - 84.4
      - %
-   * - ZCD timing error after trim, 3 sigma of 20 mismatch samples
+   * - ZCD timing error after trim, 3 sigma of 20 mismatch samples (tester ring)
      - at most 10
-     - 5.11
+     - 5.40
      -
      -
      - % of half resonance period
-   * - ZCD timing error untrimmed, 3 sigma of 20 samples
+   * - ZCD timing error in the whole circuit, worst flip after a convert phase, nominal die plus the 3 sigma spread of the trim
+     - at most 10
+     - 5.21
+     - 6.93
+     - 5.06
+     - % of half resonance period
+   * - ZCD timing error untrimmed (PHASE 5, TRIM 8), 3 sigma of 20 samples
      - at most 10 (stretch)
-     - 6.05
+     - 5.89
      -
      -
      - % of half resonance period
@@ -229,7 +235,7 @@ The corners are typical (tt process, battery 3.3 V, VDD 1.8 V, 27 C), slow (ss, 
    * - Lowest node over the four-period run
      - at least -0.7
      - -0.31
-     - -0.68
+     - -0.37
      - -0.26
      - V
    * - Flip timeout
@@ -240,31 +246,33 @@ The corners are typical (tt process, battery 3.3 V, VDD 1.8 V, 27 C), slow (ss, 
      - us
    * - ZCD comparator delay (extracted layout alone)
      - at most 60
-     - 48.6
-     - 50.3
-     - 23.1
+     - 39.4
+     - 46.8
+     - 25.9
      - ns
 
-The system bench also runs the real-number model on parameters from its own half-cycle block run and compares it with the transistors on energy per cycle. In ``signoff sim`` runs of the system bench the model read 2.14% from the transistors at tt (tree of 25efc90; the model of a836e4b gives the same 64.96 nJ on that run's parameter file), and 3.75% at slow and 0.19% at fast (tree of a836e4b), against at most 10%. After the stock flow the controller routes with no violation and keeps 0.907 ns of slack at the slow Liberty corner and 0.301 ns at the fast one with a 5% derate (``make flow``). The README lists every row of the sign-off at each corner.
+The ZCD rows come from different benches. The tester ring (``trim`` bench) judges the trimmed die alone. The whole-circuit figure is the ``system`` bench's worst edge over the flips that follow a convert phase, in its half cycle and its four-period run, with the corner's trimmed codes. The nominal die's worst edge there is 4.12, 5.84 and 3.96% early at tt, slow and fast, and the 1.09% added for mismatch is how far the trim bench's three-sigma die lies beyond the nominal die at tt. No whole-circuit run was made under mismatch, and the mismatch spread at slow and fast was not simulated.
+
+The system bench also runs the real-number model on parameters from its own half-cycle block run and compares it with the transistors on energy per cycle. The model read 0.39, 0.07 and 1.80% from the four-period run at tt, slow and fast, against at most 10%. After the stock flow the controller routes with no violation and keeps 0.907 ns of slack at the slow Liberty corner and 0.301 ns at the fast one with a 5% derate (``make flow``). The README lists every row of the sign-off at each corner.
 
 Typical curves
 --------------
 
 .. figure:: datasheet_energy.png
 
-   Net energy into the battery per vibration cycle against the conversion level, at seven vibration frequencies, from the real-number model at its typical parameters (``make model-sweep``, drawn by ``make plots``). The typical parameters come from the ``system`` bench's half-cycle block run at tt (``model/typical.par``). At the highest levels and frequencies CP skips some conversions (``make model-sweep`` marks them). The star is the whole circuit on transistors at tt, 224 Hz and a level of 1.12 (the ``system`` bench's power over 224 Hz, clean-clone run of 13ae870).
+   Net energy into the battery per vibration cycle against the conversion level, at seven vibration frequencies, from the real-number model at its typical parameters (``make model-sweep``, drawn by ``make plots``). The typical parameters come from the ``system`` bench's half-cycle block run at tt (``model/typical.par``) of the same run as the star. At the highest levels and frequencies CP skips some conversions (``make model-sweep`` marks them). The star is the whole circuit on transistors at tt, 224 Hz and a level of 1.12 (the ``system`` bench's power over 224 Hz, clean-clone run of 066dc0e).
 
 .. figure:: datasheet_zcd_error.png
 
-   Worst ZCD edge error of each of the 20 mismatch samples of the ``trim`` bench at tt, untrimmed and after the tester's trim, with the ZCD extracted from its layout (clean-clone run of 13ae870, drawn by ``make plots``).
+   Worst ZCD edge error of each of the 20 mismatch samples of the ``trim`` bench at tt, untrimmed and after the tester's trim, with the ZCD extracted from its layout (clean-clone run of 066dc0e, drawn by ``make plots``). The untrimmed die runs at PHASE 5 and TRIM 8.
 
 .. figure:: datasheet_flip.png
 
-   A P_FLIP at tt from 3.19 V (the case named vflip 3.3): P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (``signoff sim signoff/sliph.toml flip --corner tt --at vflip=3.3`` on the tree of 052ee3e, drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
+   A P_FLIP at tt from 3.19 V (the case named vflip 3.3): P, N and LXF, and the LF current, from the ``flip`` bench on transistors with the ZCD extracted (clean-clone run of 066dc0e, drawn by ``make plots`` from that bench's ``flip.dat``). The flip ends at the ZCD edge just before the current zero, and the remaining current reaches N through the body diode.
 
 .. figure:: datasheet_convert.png
 
-   One P_CONVERT at tt (clean-clone run of 13ae870): P falls toward the end level in buck pulses of 2.2 to 3.9 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
+   One P_CONVERT at tt (clean-clone run of 066dc0e): P falls toward the end level in buck pulses of 2.3 to 3.8 mA peak in LB, each starting from zero current, from the ``convert`` bench on transistors (drawn by ``make plots`` from that bench's ``convert.dat``).
 
 .. figure:: zcd_layout.png
 

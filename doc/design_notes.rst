@@ -140,7 +140,7 @@ Zero-crossing detector
 M divider sizing
 ----------------
 
-Once M follows P and N, its weights set the edge of every flip, not only its start. Each attempt below is the drawn cell with the resistors matched to its capacitors (step deck), trimmed at 27 C on each corner's process (``trim`` bench, nominal die), and gives the PHASE codes at slow, tt and fast.
+Once M follows P and N, its weights set the edge of every flip, not only its start. Each attempt below is the drawn cell with the resistors matched to its capacitors (step deck), trimmed by the ``trim`` bench at each corner's own process, supply and temperature (nominal die), and gives the PHASE codes at slow, tt and fast. The benches that flip trim at 27 C instead, which at fast chose PHASE 12 for the kept divider.
 
 .. list-table::
    :header-rows: 1

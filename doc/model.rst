@@ -22,7 +22,7 @@ The thesis takes θ = 0 and the next flip at φ = π, which gives Equations (3.4
 4. The flip leaves VI = ηF VE after a conversion and ηF VD without one.
 5. The next half cycle starts at θ = φdet − π.
 
-The model starts from θ = 0 and VI = ηF VE and stops when VI and θ change by less than 1e-11 (in V and rad) from one half cycle to the next. It gives up after 1000 half cycles, and at the typical parameters it settles in 8. Each half cycle converts once, so the energy taken from CP in a vibration cycle is twice Equation (3.6), and the net energy and power follow Equation (3.7)::
+The model starts from θ = 0 and VI = ηF VE and stops when VI and θ change by less than 1e-11 (in V and rad) from one half cycle to the next. It gives up after 1000 half cycles, and at the typical parameters it settles in 7. Each half cycle converts once, so the energy taken from CP in a vibration cycle is twice Equation (3.6), and the net energy and power follow Equation (3.7)::
 
    ECP = CP (VD² − VE²)          zero when CP does not convert
    E   = ηC ECP − PQ / f
@@ -108,33 +108,33 @@ The model prints its figures in the form the sign-off reads (``name = value``), 
      - Typical
    * - ``detect_v``
      - CP voltage when the peak detector fires, VD (V)
-     - 4.4223
+     - 4.35495
    * - ``peak_v``
      - true CP peak (V)
-     - 4.47123
+     - 4.42351
    * - ``end_v``
      - CP voltage as the flip starts, VE or VD (V)
-     - 3.63
+     - 3.56935
    * - ``start_v``
      - CP voltage after the flip, VI (V)
-     - 3.25538
+     - 3.18517
    * - ``flip_phase_deg``
      - source phase where the flip lands, θ, as the ``source_phase`` of a bench (deg)
-     - -5.1356
+     - -2.06979
    * - ``converts``
      - 1 when CP converts in the steady state
      - 1
    * - ``from_cp_nj``
      - energy taken from CP per cycle, ECP (nJ)
-     - 76.5581
+     - 74.7043
    * - ``energy_nj``
      - net energy into the battery per cycle, E (nJ)
-     - 66.9398
+     - 64.9998
    * - ``power_uw``
      - net power into the battery, P (uW)
-     - 14.9945
+     - 14.5599
 
-The typical column comes from ``make model``. At 224 Hz the ``system`` bench delivered 14.25 uW at tt in the clean-clone run of 13ae870, which is 63.6 nJ a cycle, so the model reads 5.2% high. That bench measures its last two periods after a start at 0.952 VBAT and -15 deg, while the model's steady state starts at 0.986 VBAT and -5.1 deg, so this is not yet the comparison that the model agreement row will make.
+The typical column comes from ``make model``. At 224 Hz the ``system`` bench delivered 14.62 uW at tt in the clean-clone run of 066dc0e, which is 65.26 nJ a cycle, so the model reads 0.4% low. In the same run the ``system`` bench solved the model on the parameters of its own half cycle at each corner and read 0.39, 0.07 and 1.80% from the four-period run at tt, slow and fast (row ``model_agreement``).
 
 Running the model
 -----------------
@@ -148,49 +148,49 @@ Running the model
 Energy against conversion level and frequency
 ---------------------------------------------
 
-``make model-sweep`` solves the typical parameters at conversion levels from 1.00 to 1.40 of VBAT and frequencies from 100 to 400 Hz, and prints the three tables below. A dash after a value would mark a point where CP does not convert, and there is none in this range.
+``make model-sweep`` solves the typical parameters at conversion levels from 1.00 to 1.40 of VBAT and frequencies from 100 to 400 Hz, and prints the three tables below. A dash after a value would mark a point where CP never converts, and a star marks one where CP converts in some half cycles only. There is no dash in this range, and the stars lie at 400 Hz from 1.35 VBAT.
 
 .. code-block:: text
 
    Net energy into the battery per vibration cycle (nJ)
    level / Hz      100      150      200      250      300      350      400
-   1.00        186.06   118.07    82.82    61.44    47.14    36.94    29.30
-   1.05        184.09   116.64    81.59    60.28    46.02    35.82    28.18
-   1.10        180.40   113.92    79.24    58.09    43.90    33.73    26.10
-   1.15        176.22   110.78    76.53    55.57    41.48    31.36    23.76
-   1.20        171.56   107.22    73.44    52.72    38.75    28.71    21.15
-   1.25        166.40   103.23    69.98    49.53    35.71    25.77    18.27
-   1.30        160.75    98.82    66.14    46.00    32.37    22.54    15.12
-   1.35        154.60    93.99    61.93    42.13    28.71    19.02    11.70
-   1.40        147.96    88.72    57.34    37.92    24.74    15.22     8.01
+   1.00        180.26   114.18    79.78    58.87    44.88    34.89    27.41
+   1.05        179.94   113.95    79.58    58.68    44.69    34.70    27.22
+   1.10        176.48   111.41    77.37    56.60    42.67    32.69    25.20
+   1.15        172.54   108.45    74.80    54.20    40.34    30.40    22.92
+   1.20        168.12   105.07    71.85    51.46    37.70    27.82    20.38
+   1.25        163.20   101.27    68.54    48.38    34.76    24.96    17.56
+   1.30        157.79    97.05    64.85    44.97    31.51    21.81    14.48
+   1.35        151.89    92.41    60.79    41.23    27.96    18.37     9.74*
+   1.40        145.50    87.34    56.35    37.14    24.09    14.65     6.50*
 
    Net power into the battery (uW)
    level / Hz      100      150      200      250      300      350      400
-   1.00         18.61    17.71    16.56    15.36    14.14    12.93    11.72
-   1.05         18.41    17.50    16.32    15.07    13.81    12.54    11.27
-   1.10         18.04    17.09    15.85    14.52    13.17    11.81    10.44
-   1.15         17.62    16.62    15.31    13.89    12.44    10.98     9.50
-   1.20         17.16    16.08    14.69    13.18    11.62    10.05     8.46
-   1.25         16.64    15.49    14.00    12.38    10.71     9.02     7.31
-   1.30         16.07    14.82    13.23    11.50     9.71     7.89     6.05
-   1.35         15.46    14.10    12.39    10.53     8.61     6.66     4.68
-   1.40         14.80    13.31    11.47     9.48     7.42     5.33     3.20
+   1.00         18.03    17.13    15.96    14.72    13.46    12.21    10.96
+   1.05         17.99    17.09    15.92    14.67    13.41    12.15    10.89
+   1.10         17.65    16.71    15.47    14.15    12.80    11.44    10.08
+   1.15         17.25    16.27    14.96    13.55    12.10    10.64     9.17
+   1.20         16.81    15.76    14.37    12.86    11.31     9.74     8.15
+   1.25         16.32    15.19    13.71    12.10    10.43     8.73     7.03
+   1.30         15.78    14.56    12.97    11.24     9.45     7.63     5.79
+   1.35         15.19    13.86    12.16    10.31     8.39     6.43     3.90*
+   1.40         14.55    13.10    11.27     9.29     7.23     5.13     2.60*
 
    CP voltage when the peak is detected (V)
    level / Hz      100      150      200      250      300      350      400
-   1.00          5.34     4.70     4.33     4.09     3.92     3.80     3.70
-   1.05          5.39     4.76     4.39     4.16     3.99     3.87     3.78
-   1.10          5.46     4.85     4.50     4.27     4.11     3.99     3.90
-   1.15          5.54     4.94     4.60     4.38     4.23     4.11     4.03
-   1.20          5.61     5.04     4.71     4.50     4.35     4.23     4.15
-   1.25          5.68     5.13     4.81     4.61     4.46     4.36     4.27
-   1.30          5.76     5.22     4.92     4.72     4.58     4.48     4.40
-   1.35          5.83     5.31     5.02     4.83     4.70     4.60     4.52
-   1.40          5.90     5.41     5.12     4.94     4.81     4.72     4.64
+   1.00          5.30     4.67     4.30     4.07     3.90     3.77     3.68
+   1.05          5.31     4.68     4.31     4.08     3.91     3.79     3.69
+   1.10          5.38     4.77     4.42     4.19     4.03     3.91     3.82
+   1.15          5.45     4.86     4.52     4.30     4.15     4.03     3.94
+   1.20          5.53     4.96     4.63     4.41     4.26     4.15     4.07
+   1.25          5.60     5.05     4.73     4.53     4.38     4.27     4.19
+   1.30          5.68     5.14     4.84     4.64     4.50     4.39     4.31
+   1.35          5.75     5.24     4.94     4.75     4.61     4.51     4.53*
+   1.40          5.83     5.33     5.04     4.86     4.73     4.63     4.63*
 
-Energy per cycle falls with frequency, because the open-circuit swing VP falls as ω R CP grows (5.05 V at 100 Hz, 2.35 V at 224 Hz and 1.32 V at 400 Hz). It falls with the conversion level too, since the optimum level of Equation (3.8) is 2.1 to 2.4 V over the sweep, below the battery. Note that the model does not know the buck's headroom. Below about 1.1 VBAT a pulse cannot reach its 4 mA peak, so the circuit would not keep the convert bench's efficiency there.
+Energy per cycle falls with frequency, because the open-circuit swing VP falls as ω R CP grows (5.05 V at 100 Hz, 2.35 V at 224 Hz and 1.32 V at 400 Hz). It falls with the conversion level too, since the optimum level of Equation (3.8) is 2.1 to 2.4 V over the sweep, below the battery. Note that the model does not know the buck's headroom. Below about 1.1 VBAT a pulse cannot reach its planned 4 mA peak, so the circuit would not keep the convert bench's efficiency there.
 
-The detected level passes 5 V, the voltage rating of every node, at every level at 100 Hz, from 1.20 VBAT at 150 Hz and from 1.35 VBAT at 200 Hz. The true peak lies another 0.05 V or so above it. At the specification's 224 Hz and the design level of 1.12 VBAT it is 4.42 V.
+The detected level passes 5 V, the voltage rating of every node, at every level at 100 Hz, from 1.25 VBAT at 150 Hz and at 1.40 VBAT at 200 Hz. The true peak lies another 0.07 V or so above it. At the specification's 224 Hz and the design level of 1.12 VBAT it is 4.35 V.
 
 Self-check
 ----------

@@ -22,38 +22,40 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit e6a89f4, with an empty HOME and the shared folder beside it. It took 48 minutes of wall time on 8 cores and ended SIGNOFF OPEN for the macro, where only the model and flow rows failed (both not built yet and on the open list), and SIGNOFF PASS for the drawn ZCD. The commits after it change documents, the open list, the row table script, one bench refactor that moves the ZCD divider start of five benches into `benches/zcd_start.spice`, and the run cost (see Run cost below): the tester's trim search and deck, the step ceilings of the `vot`, `zcd` and `convert` benches, a line at the end of every deck that prints its CPU time, and the image link of the bench runner. A clean-clone run of 13ae870 (the present tree but for documents, the open list and the tester's trim search, whose new search a replay of that run's tester rings shows to choose the same codes) on six cores ended SIGNOFF OPEN for the macro with the same open rows and SIGNOFF PASS for the ZCD, and the row table under Every row comes from it. Its system, flip and flip pair figures are those of the table below, and the convert bench's moved by the noise that the design notes give (89.73, 91.79 and 84.64%, 23, 14 and 34 pulses). The commits after 6c5f12d add the energy model and the system bench that runs it on its own half-cycle block run, the controller bench around the model, the controller's stock flow, the planted logic and quiescent power faults, the cheaper trim search and the datasheet. They were run bench by bench through `signoff sim` and their own tests (model error 2.14, 3.75 and 0.19% at tt, slow and fast, flow slack 0.907 and 0.301 ns at the slow and fast Liberty corners with no route violation, design notes), and no clean-clone run of them had ended when this was written. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit 066dc0e, with an empty HOME and the shared folder beside it. It took 40 minutes of wall time on 8 cores and 220 CPU minutes, and ended SIGNOFF PASS for the macro and SIGNOFF PASS for the drawn ZCD, with every row met. The commits after it change documents, plots and the model's typical parameter file (`model/typical.par`, written from that run's half cycle at tt), with which `make model` and `make logic` were run again and passed. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Power into the battery, last two of four periods | 14.2 uW | 14.7 uW | 11.3 uW | `system` |
+| Power into the battery, last two of four periods | 14.6 uW | 15.8 uW | 11.4 uW | `system` |
 | Flips and convert phases in the measured window | 4 and 4 | 4 and 4 | 4 and 4 | `system` |
-| CPU time of the four-period run | 30.5 min | 24.1 min | 41.4 min | `system` |
-| PHASE code from the tester's trim | 7 | 4 | 14 | `system` |
-| Lowest and highest node (P, N, LXF, LXB, switch common sources) | -0.31 to 4.43 V | -0.68 to 4.17 V | -0.26 to 4.67 V | `system` |
-| Flip efficiency from 2.0 V | 0.921 | 0.908 | 0.923 | `flip`, vflip 2.0 |
-| Flip efficiency from 3.3 V | 0.897 | 0.880 | 0.908 | `flip`, vflip 3.3 |
-| Conversion efficiency of one convert phase | 89.9% | 91.7% | 84.7% | `convert` |
-| Pulses in that phase | 23 | 14 | 35 | `convert` |
-| Largest LB current as a pulse starts, and the last pulse's peak | 0.41 and 2.52 mA | 0.38 and 3.13 mA | 0.44 and 2.11 mA | `convert` |
+| CPU time of the four-period run | 24.3 min | 17.9 min | 31.0 min | `system` |
+| PHASE code from the tester's trim | 5 | 3 | 12 | `system` |
+| Lowest and highest node (P, N, LXF, LXB, switch common sources) | -0.31 to 4.44 V | -0.37 to 4.16 V | -0.26 to 4.67 V | `system` |
+| ZCD edge before the current zero, worst flip after a convert phase, nominal die and with the mismatch spread | 4.12 and 5.21% | 5.84 and 6.93% | 3.96 and 5.06% | `system` |
+| Model error on energy per cycle | 0.39% | 0.07% | 1.80% | `system` |
+| Flip efficiency from 2.0 V | 0.922 | 0.910 | 0.922 | `flip`, vflip 2.0 |
+| Flip efficiency from 3.3 V | 0.897 | 0.881 | 0.907 | `flip`, vflip 3.3 |
+| Conversion efficiency of one convert phase | 89.6% | 91.8% | 84.4% | `convert` |
+| Pulses in that phase | 24 | 14 | 36 | `convert` |
+| Largest LB current as a pulse starts, and the last pulse's peak | 0.41 and 2.53 mA | 0.38 and 3.07 mA | 0.44 and 1.95 mA | `convert` |
 | Least dead time between SLS and the high side | 6.3 ns | 13.5 ns | 3.8 ns | `convert` |
-| Lowest node in the convert bench | -0.31 V | -0.35 V | -0.26 V | `convert` |
+| Lowest node in the convert bench | -0.31 V | -0.36 V | -0.26 V | `convert` |
 | Quiescent power in charge mode | 0.393 uW | | | `quiescent` |
 | On-time loop phase margin | 65.8 deg | 65.2 deg | 66.9 deg | `vot_loop` |
-| Longest of the first two flips after power-up | 2.37 us | 2.27 us | 2.21 us | `powerup` |
-| Lowest node with both flips ended by the timeout, from 1.5 and 3.7 V | -0.22 and -0.34 V | -0.24 and -0.53 V | -0.16 and -0.23 V | `flip_pair` |
-| LXF minus P with the clamp on, after an N_FLIP ended by the ZCD | 2.6 mV | 1.6 mV | 1.6 mV | `flip_pair` |
-| Node range with reset at the peak flip current | -0.50 to 3.88 V | -0.56 to 3.92 V | -0.45 to 3.78 V | `reset`, case 0 |
-| Node range with reset inside the first on-time | -0.31 to 4.28 V | -0.36 to 3.98 V | -0.26 to 4.58 V | `reset`, case 1 |
+| Longest of the first two flips after power-up | 2.31 us | 2.30 us | 2.21 us | `powerup` |
+| Lowest node with both flips ended by the timeout, from 1.5 and 3.7 V | -0.25 and -0.33 V | -0.28 and -0.52 V | -0.16 and -0.24 V | `flip_pair` |
+| LXF minus P with the clamp on, after an N_FLIP ended by the ZCD | 1.6 mV | 1.4 mV | 2.1 mV | `flip_pair` |
+| Node range with reset at the peak flip current | -0.50 to 3.87 V | -0.56 to 3.92 V | -0.45 to 3.82 V | `reset`, case 0 |
+| Node range with reset inside the first on-time | -0.31 to 4.28 V | -0.36 to 3.98 V | -0.25 to 4.58 V | `reset`, case 1 |
 | Largest LB current while VDD ramps, latches and pairs started on | 0.20 mA | 0.06 mA | 0.23 mA | `ramp` |
 | Largest LF current in the same run | 0.60 mA | 0.86 mA | 0.53 mA | `ramp` |
 | Level latch runs with an unclean decision, of 8 | 0 | 0 | 0 | `level_latch` |
-| ZCD error left 3 ms after 0.9 V of wrong charge | 6.7 mV | 22.5 mV | 3.4 mV | `zcd` |
-| Controller bench failures and unknown outputs after reset | 0 and 0 | | | `logic` (RTL and mapped netlist) |
 
 The controller maps onto 61 sky130_fd_sc_hd cells. Rows of the project's own (node ranges, clamp, reset, supply ramp, level latch, pulse start current, dead time, power-up, flip timeout, ZCD recovery) are in `signoff/sliph.toml`, the specification's rows in `signoff/sliph.limits.toml`, copied from the locked file. Every row that fails stands in `signoff/pending` with its reason and best figure, and `make test` prints that list. The crossings of the operating ranges (fast and hot at low supply, slow transistors with fast passives and the reverse) were run outside CI and are recorded in `doc/corners.rst`.
 
 ### Run cost
+
+The clean-clone run of 066dc0e on eight cores, with no other work on the machine, took 40 minutes of wall time and 220 CPU minutes (user and system), 218.9 of them in ngspice by `make cost`: system 90.3 (29.5, 22.9 and 37.8 at tt, slow and fast, each with its trim and half cycle), flip_pair 31.5, level_latch 21.0, ramp 16.9, reset 12.6, convert 12.6, trim 11.9, flip 8.4, powerup 7.1 and the rest 6.6. Two cores would need at least 110 minutes for that work, over the 100-minute target, so `ci_two_cores` stays open. No two-core run of this tree was made.
 
 A clean-clone run of 20820e6 took 56 minutes of wall time on 8 cores and 394 CPU minutes, about 129 of them in the four-period system run and about 124 in the tester's trim, which every flipping bench runs first. The trim now loads its circuit once for each tester run and steps each code along its bank from the bank's known slope until two measured codes bracket the target. Replayed on the 47 trims of the run of 13ae870, it takes 249 tester runs against 351 with the same codes and figures (design notes, Tester trim cost). The on-time generator, ZCD recovery and convert benches take larger steps where no event needs small ones. The four-period run is unchanged, because its time goes to the edges of each buck pulse (open item `system_cpu`). `make cost` prints the CPU minutes of every bench at each corner at the end of `make test`.
 
@@ -76,61 +78,67 @@ The same tester deck took 14.8 s of CPU alone on one core, 17.4 s beside a secon
 
 ### Every row
 
-The table below lists every row of `signoff/sliph.toml` at each corner and operating point, with the worst value of a mismatch row's samples as signoff judges it. It was written by `make rows` (`scripts/row_table.tcl`) from the `values.csv` of a clean-clone run of 13ae870 on six cores (see Run cost). "Netlist" is signoff's own label, which reads schematic for every row, although the run's netlists of the system, flip, convert, flip_pair, reset, powerup, quiescent, ramp, trim and zcd benches hold the ZCD as extracted by Magic (their `cells.spice` says so), so for those rows the ZCD is extracted and every other block is a schematic. This stands in the open items as `netlist_label`.
+The table below lists every row of `signoff/sliph.toml` at each corner and operating point, with the worst value of a mismatch row's samples as signoff judges it. It was written by `make rows` (`scripts/row_table.tcl`) from the `values.csv` of the clean-clone run of 066dc0e on eight cores (see Results). "Netlist" is signoff's own label, which reads schematic for every row, although the run's netlists of the system, flip, convert, flip_pair, reset, powerup, quiescent, ramp, trim and zcd benches hold the ZCD as extracted by Magic (their `cells.spice` says so), so for those rows the ZCD is extracted and every other block is a schematic. This stands in the open items as `netlist_label`.
 
 | Row | At | Limit | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| power |  | at least 4 | 14.25 | 14.74 | 11.28 | uW | schematic |
-| power_typical |  | at least 4 | 14.25 |  |  | uW | schematic |
-| power_stretch |  | at least 10 | 14.25 |  |  | uW | schematic |
-| flip_efficiency | vflip=2.0 | at least 0.70 | 0.9213 | 0.9082 | 0.9233 |  | schematic |
-| flip_efficiency | vflip=3.3 | at least 0.70 | 0.8968 | 0.8804 | 0.9081 |  | schematic |
-| convert_efficiency |  | at least 70 | 89.73 | 91.79 | 84.64 | % | schematic |
-| zcd_error | 3sigma of 20 samples | at most 10 | 5.105 |  |  | % of half resonance period | schematic |
-| zcd_untrimmed | 3sigma of 20 samples | at most 10 | 6.051 |  |  | % of half resonance period | schematic |
+| power |  | at least 4 | 14.62 | 15.75 | 11.41 | uW | schematic |
+| power_typical |  | at least 4 | 14.62 |  |  | uW | schematic |
+| power_stretch |  | at least 10 | 14.62 |  |  | uW | schematic |
+| flip_efficiency | vflip=2.0 | at least 0.70 | 0.9217 | 0.9098 | 0.9219 |  | schematic |
+| flip_efficiency | vflip=3.3 | at least 0.70 | 0.897 | 0.8812 | 0.9073 |  | schematic |
+| convert_efficiency |  | at least 70 | 89.59 | 91.83 | 84.37 | % | schematic |
+| zcd_error | 3sigma of 20 samples | at most 10 | 5.398 |  |  | % of half resonance period | schematic |
+| zcd_untrimmed | 3sigma of 20 samples | at most 10 | 5.889 |  |  | % of half resonance period | schematic |
 | peak_lag | 3sigma of 20 samples | at most 15 | 14.2 |  |  | % of half vibration period | schematic |
-| quiescent |  | at most 1 | 0.3933 |  |  | uW | schematic |
+| quiescent |  | at most 1 | 0.3932 |  |  | uW | schematic |
+| model_agreement |  | at most 10 | 0.392 | 0.069 | 1.803 | % | schematic |
 | vot_stability |  | at least 45 | 65.82 | 65.17 | 66.95 | deg | schematic |
 | logic_bench |  | at most 0 | 0 |  |  |  | configured |
 | logic_reset |  | at most 0 | 0 |  |  |  | configured |
-| node_high_system |  | at most 5.0 | 4.431 | 4.168 | 4.674 | V | schematic |
-| node_low_system |  | at least -0.7 | -0.3111 | -0.6812 | -0.2641 | V | schematic |
-| node_high_flip | vflip=2.0 | at most 5.0 | 2.897 | 2.959 | 2.784 | V | schematic |
-| node_high_flip | vflip=3.3 | at most 5.0 | 3.878 | 3.916 | 3.785 | V | schematic |
-| node_low_flip | vflip=2.0 | at least -0.7 | -0.1854 | -0.2082 | -0.1651 | V | schematic |
-| node_low_flip | vflip=3.3 | at least -0.7 | -0.1883 | -0.212 | -0.1701 | V | schematic |
-| node_high_convert |  | at most 5.0 | 4.335 | 4.035 | 4.629 | V | schematic |
-| node_low_convert |  | at least -0.7 | -0.3104 | -0.3612 | -0.2531 | V | schematic |
-| lb_start_convert |  | at most 1.0 | 0.4103 | 0.3779 | 0.4443 | mA | schematic |
-| dead_time_convert |  | at least 1.0 | 6.286 | 13.47 | 3.795 | ns | schematic |
+| flow_violations |  | at most 0 | 0 |  |  |  | configured |
+| flow_slack_slow |  | at least 0 | 0.9074 |  |  | ns | configured |
+| flow_slack_fast |  | at least 0 | 0.3012 |  |  | ns | configured |
+| flow_derate |  | at least 5 | 5 |  |  | % | configured |
+| node_high_system |  | at most 5.0 | 4.435 | 4.165 | 4.673 | V | schematic |
+| node_low_system |  | at least -0.7 | -0.3146 | -0.366 | -0.2645 | V | schematic |
+| node_high_flip | vflip=2.0 | at most 5.0 | 2.892 | 2.938 | 2.804 | V | schematic |
+| node_high_flip | vflip=3.3 | at most 5.0 | 3.871 | 3.92 | 3.815 | V | schematic |
+| node_low_flip | vflip=2.0 | at least -0.7 | -0.1789 | -0.2019 | -0.1621 | V | schematic |
+| node_low_flip | vflip=3.3 | at least -0.7 | -0.185 | -0.2049 | -0.1678 | V | schematic |
+| node_high_convert |  | at most 5.0 | 4.335 | 4.036 | 4.629 | V | schematic |
+| node_low_convert |  | at least -0.7 | -0.309 | -0.36 | -0.2576 | V | schematic |
+| lb_start_convert |  | at most 1.0 | 0.4101 | 0.3778 | 0.4443 | mA | schematic |
+| dead_time_convert |  | at least 1.0 | 6.286 | 13.48 | 3.795 | ns | schematic |
 | level_latch_clean |  | at most 0 | 0 | 0 | 0 |  | schematic |
-| node_high_timeout | vflip=1.5 zcd_enabled=0 | at most 5.0 | 3.129 | 2.883 | 3.151 | V | schematic |
-| node_high_timeout | vflip=3.7 zcd_enabled=0 | at most 5.0 | 4.288 | 3.603 | 4.39 | V | schematic |
-| node_low_timeout | vflip=1.5 zcd_enabled=0 | at least -0.7 | -0.2172 | -0.237 | -0.1621 | V | schematic |
-| node_low_timeout | vflip=3.7 zcd_enabled=0 | at least -0.7 | -0.3443 | -0.5257 | -0.2251 | V | schematic |
-| lf_clamp_gate | vflip=3.3 zcd_enabled=1 | at most 0.3 | 1.101e-07 | 3.294e-08 | 4.098e-07 | V | schematic |
-| lf_clamp_offset | vflip=3.3 zcd_enabled=1 | at most 300 | 2.615 | 1.579 | 1.605 | mV | schematic |
-| lf_clamp_gate_timeout | vflip=1.5 zcd_enabled=0 | at most 0.3 | 1.583e-06 | 3.92e-06 | 4.456e-06 | V | schematic |
-| lf_clamp_gate_timeout | vflip=3.7 zcd_enabled=0 | at most 0.3 | 2.198e-05 | 2.817e-06 | 8.324e-06 | V | schematic |
-| lf_clamp_offset_timeout | vflip=1.5 zcd_enabled=0 | at most 300 | 0.03149 | 0.08467 | 0.1447 | mV | schematic |
-| lf_clamp_offset_timeout | vflip=3.7 zcd_enabled=0 | at most 300 | 0.0003206 | 0.001049 | 0.003197 | mV | schematic |
-| node_high_reset | reset_case=0 | at most 5.0 | 3.878 | 3.916 | 3.785 | V | schematic |
-| node_high_reset | reset_case=1 | at most 5.0 | 4.281 | 3.983 | 4.577 | V | schematic |
-| node_low_reset | reset_case=0 | at least -0.7 | -0.4969 | -0.5605 | -0.446 | V | schematic |
-| node_low_reset | reset_case=1 | at least -0.7 | -0.307 | -0.3616 | -0.2588 | V | schematic |
-| ramp_lb_current |  | at most 1 | 0.1968 | 0.06133 | 0.2257 | mA | schematic |
-| ramp_lf_current |  | at most 1 | 0.6027 | 0.8621 | 0.5288 | mA | schematic |
-| ramp_sls_gate |  | at most 0.5 | 0.01104 | 0.002841 | 0.01405 | V | schematic |
-| ramp_flip_gate |  | at most 0.5 | 0.002426 | 6.302e-05 | 0.002737 | V | schematic |
-| powerup_flip |  | at most 3 | 2.369 | 2.272 | 2.207 | us | schematic |
+| node_high_timeout | vflip=1.5 zcd_enabled=0 | at most 5.0 | 3.087 | 2.919 | 3.143 | V | schematic |
+| node_high_timeout | vflip=3.7 zcd_enabled=0 | at most 5.0 | 4.258 | 3.603 | 4.375 | V | schematic |
+| node_low_timeout | vflip=1.5 zcd_enabled=0 | at least -0.7 | -0.2452 | -0.2803 | -0.1605 | V | schematic |
+| node_low_timeout | vflip=3.7 zcd_enabled=0 | at least -0.7 | -0.3331 | -0.5241 | -0.2443 | V | schematic |
+| lf_clamp_gate | vflip=3.3 zcd_enabled=1 | at most 0.3 | 1.963e-07 | 1.676e-08 | 4.304e-07 | V | schematic |
+| lf_clamp_offset | vflip=3.3 zcd_enabled=1 | at most 300 | 1.64 | 1.423 | 2.097 | mV | schematic |
+| lf_clamp_gate_timeout | vflip=1.5 zcd_enabled=0 | at most 0.3 | 4.104e-06 | 1.891e-06 | 3.084e-06 | V | schematic |
+| lf_clamp_gate_timeout | vflip=3.7 zcd_enabled=0 | at most 0.3 | 3.632e-05 | 2.966e-05 | 9.51e-06 | V | schematic |
+| lf_clamp_offset_timeout | vflip=1.5 zcd_enabled=0 | at most 300 | 0.03048 | 0.007807 | 0.1401 | mV | schematic |
+| lf_clamp_offset_timeout | vflip=3.7 zcd_enabled=0 | at most 300 | 0.007866 | 0.006305 | 0.01459 | mV | schematic |
+| node_high_reset | reset_case=0 | at most 5.0 | 3.869 | 3.92 | 3.816 | V | schematic |
+| node_high_reset | reset_case=1 | at most 5.0 | 4.282 | 3.984 | 4.578 | V | schematic |
+| node_low_reset | reset_case=0 | at least -0.7 | -0.496 | -0.5595 | -0.4534 | V | schematic |
+| node_low_reset | reset_case=1 | at least -0.7 | -0.3054 | -0.3561 | -0.2471 | V | schematic |
+| ramp_lb_current |  | at most 1 | 0.1965 | 0.06134 | 0.2257 | mA | schematic |
+| ramp_lf_current |  | at most 1 | 0.6027 | 0.862 | 0.5287 | mA | schematic |
+| ramp_sls_gate |  | at most 0.5 | 0.01103 | 0.002841 | 0.01403 | V | schematic |
+| ramp_flip_gate |  | at most 0.5 | 0.002417 | 6.304e-05 | 0.002739 | V | schematic |
+| powerup_flip |  | at most 3 | 2.308 | 2.303 | 2.21 | us | schematic |
 | flip_timeout_min |  | at least 2.4 | 3.187 | 3.506 | 2.904 | us | schematic |
-| zcd_dc_recovery |  | at most 30 | 6.731 | 22.49 | 3.414 | mV | schematic |
+| zcd_after_convert |  | at most 10 | 5.21 | 6.929 | 5.057 | % of half resonance period | schematic |
+| zcd_dc_recovery |  | at most 30 | 13.81 | 15.14 | 14.03 | mV | schematic |
 
 The drawn ZCD's own configuration (`signoff/zcd.toml`) judges its DRC, LVS and extraction, its planted layout fault and one row:
 
 | Row | At | Limit | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| zcd_delay |  | at most 60 | 48.59 | 50.33 | 23.07 | ns | layout |
+| zcd_delay |  | at most 60 | 39.39 | 46.78 | 25.9 | ns | layout |
 
 ## Tools
 
