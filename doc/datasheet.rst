@@ -51,7 +51,7 @@ The blocks are:
    * - Controller
      - Six-mode state machine, clocked only by detector edges, on the kit's standard cells.
    * - Supply monitor
-     - Holds every battery-domain driver off while the logic supply is low. It releases at 1.27, 1.47 and 1.09 V at tt, slow and fast (sizing deck).
+     - Holds every battery-domain driver off while the logic supply is low. It runs from the battery, and with the battery up it releases at a VDD of 1.27, 1.47 and 1.09 V at tt, slow and fast (sizing deck). With the battery not yet up these levels do not hold, so the battery must be connected before VDD rises (see Operation).
 
 Ports
 -----
@@ -147,9 +147,11 @@ Six modes repeat once per vibration period, and each ends on one detector edge. 
      - the N-side ZCD edge, or the 3 us timeout
      - LF rings CP back.
 
-At a peak the controller converts if the CP voltage exceeds the conversion level, and flips directly otherwise. In a convert phase each pulse reaches about 4 mA in LB, and the controller decides at the end of every off-time whether to start another, so a phase never ends inside a pulse. RESET_N never opens a switch that carries inductor current.
+At a peak the controller converts if the CP voltage exceeds the conversion level, and flips directly otherwise. In a convert phase the pulses peak at 1.8 to 4.8 mA in LB, 2.2 to 3.7 mA on average in a phase, lowest at fast and highest at slow (read from the LB current tables of the ``convert`` bench and of the ``system`` bench's half cycle at every corner), and the controller decides at the end of every off-time whether to start another, so a phase never ends inside a pulse. RESET_N never opens a switch that carries inductor current.
 
-You trim the ZCDs once per die. Ring a known LC tank (47 uH, 12 nF) through both detectors at 2.0 and 4.8 V, pick the PHASE code that puts the amplitude-independent part of the edge 4% of the half period before the current zero, then pick TRIM_P and TRIM_N at that PHASE. ``scripts/trim.tcl`` does exactly this on the simulated die, and every bench that flips runs it first at 27 C on its corner's process.
+Connect the battery before VDD rises, because the supply monitor that holds the battery-domain drivers off runs from the battery, and connect it while the transducer is at rest with CP discharged. A power-up that breaks either rule fails, because LXB and LXF can then leave the 0 to 5 V range.
+
+You trim the ZCDs once per die. Ring a known LC tank (47 uH, 12 nF) through both detectors at 2.0 and 4.8 V, pick the PHASE code that puts the amplitude-independent part of the edge 4% of the half period before the current zero, then pick TRIM_P and TRIM_N at that PHASE. ``scripts/trim.tcl`` does exactly this on the simulated die, and every bench that flips runs it first at 27 C on its corner's process, with VDD at that corner's logic supply (1.80, 1.60 and 1.95 V at tt, slow and fast). The tester's circuit holds only the two ZCDs, the ground pair and the bias, which all run from VDD, so the battery voltage plays no part in the trim.
 
 Electrical characteristics
 --------------------------
