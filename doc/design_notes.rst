@@ -134,13 +134,13 @@ Zero-crossing detector
      - RS put the nominal edge at PHASE 8, with 14 of 22 units fixed, so the bank reached only 1.32 of nominal CS while RS times CS falls to about 0.75 of nominal there.
      - The bank is re-centred so that the nominal edge sits at PHASE 6 and the bank spans about 0.70 to 1.45 of nominal CS (first RS to 700 um on the schematic, then the drawn values in the ZCD layout section below). On the schematic the fast trim then picked PHASE 12. The untrimmed figure is taken at PHASE 6 and the mid TRIM code.
    * - In the whole circuit at slow, every N_FLIP that followed an N_CONVERT ended 8.6 to 9.3% of the half period before the LF current zero, against about 5% for a flip from a settled level (``system`` bench, four-period run, row ``zcd_after_convert``).
-     - M reached P and N through CMTOP and CMBOTTOM on P' and N', so a step of P moved it by a third of its DC weight, and the 1.3 pF of xhigh_po on M, with about 30 Mohm, held the rest for some 70 us. After a convert phase from 4.3 to 3.2 V, M sat 85 mV above its settled level as the flip started, so S crossed it early (step deck on the extracted cell). P' also lagged by 30 mV, because RS, CS and the xhigh_po load it as well.
+     - M reached P and N through CMTOP and CMBOTTOM on P' and N', so a step of P moved it by a third of its DC weight, and the 1.3 pF of xhigh_po on M, with about 30 Mohm, held the rest for some 70 us. After a convert phase from 4.3 to 3.2 V, M sat 85 mV above its settled level as the flip started, so S crossed it early. These levels come from a scratch deck that stepped P and N of the extracted cell by 1.2 V over 10 us through 10 ohm and compared M, S and P' 1 us later with their levels 0.3 ms later, which the project does not keep. P' also lagged by 30 mV, because RS, CS and the xhigh_po load it as well.
      - M is a compensated divider: CMP from P, CMN from N and CMG to VSS, each matched to its xhigh_po leg with the xhigh_po, wiring and input capacitance of M counted in the ground share. The lower attenuator legs go from 80 to 70 units for their own load. A 1.2 V step of P or N now leaves M within 0.5 mV of its settled level at tt (2 and 5 mV at slow and fast) and P' within 2 mV. See M divider sizing below.
 
 M divider sizing
 ----------------
 
-Once M follows P and N, its weights set the edge of every flip, not only its start. Each attempt below is the drawn cell with the resistors matched to its capacitors (step deck), trimmed by the ``trim`` bench at each corner's own process, supply and temperature (nominal die), and gives the PHASE codes at slow, tt and fast. The benches that flip trim at 27 C instead, which at fast chose PHASE 12 for the kept divider.
+Once M follows P and N, its weights set the edge of every flip, not only its start. Each attempt below is the drawn cell with the resistors matched to its capacitors (with the same scratch deck), trimmed by the ``trim`` bench at each corner's own process, supply and temperature (nominal die), and gives the PHASE codes at slow, tt and fast. The benches that flip trim at 27 C instead, which at fast chose PHASE 12 for the kept divider.
 
 .. list-table::
    :header-rows: 1
