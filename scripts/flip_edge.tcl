@@ -24,7 +24,7 @@ namespace eval flipedge {
 # Solve a 2 by 2 linear system
 proc flipedge::solve2 {a11 a12 a21 a22 b1 b2} {
     set determinant [expr {$a11 * $a22 - $a12 * $a21}]
-    if {$determinant == 0 || abs($determinant) < 1e-300} {
+    if {abs($determinant) < 1e-300} {
         error "singular fit"
     }
     list [expr {($b1 * $a22 - $a12 * $b2) / $determinant}] \
@@ -35,9 +35,9 @@ proc flipedge::solve2 {a11 a12 a21 a22 b1 b2} {
 #
 # The current is resampled on a uniform grid. A linear recurrence over a lag
 # of several samples (Prony's method) gives the frequency and the decay, and
-# a linear fit then gives the phase. Returns a dict of omega, sigma, the time
-# of each zero as a function of its index (zeros), the rms residual in % of
-# the peak and the half period.
+# a linear fit then gives the phase. Returns a dict of omega, sigma, the half
+# period, the rms residual in % of the peak, and the window start and phase
+# that zeroAfter needs.
 proc flipedge::fit {times currents from to} {
     variable fitSamples
     variable fitLag
@@ -140,8 +140,9 @@ proc flipedge::flips {table vlogic} {
     set state1 [waveform::column $table v(state1)]
     set state2 [waveform::column $table v(state2)]
     set current [waveform::column $table i(vlf)]
-    set outputs [dict create P [waveform::column $table v(xdut.zcp_slow)] \
-        N [waveform::column $table v(xdut.zcn_slow)]]
+    set rises [dict create \
+        P [waveform::crossings $times [waveform::column $table v(xdut.zcp_slow)] $level rise] \
+        N [waveform::crossings $times [waveform::column $table v(xdut.zcn_slow)] $level rise]]
 
     set starts [waveform::crossings $times $state1 $level rise]
     set ends [waveform::crossings $times $state1 $level fall]
@@ -154,8 +155,11 @@ proc flipedge::flips {table vlogic} {
                 break
             }
         }
-        # a flip still running as the run ends is not judged
-        if {$end eq ""} continue
+        if {$end eq ""} {
+            puts [format "flip_edge: the flip at %.6f ms still runs as the run ends, so it is not timed" \
+                [expr {$start * 1e3}]]
+            continue
+        }
         set middle [expr {($start + $end) / 2}]
         set side [expr {[waveform::at $times $state2 $middle] > $level ? "N" : "P"}]
         set before [expr {max([lindex $times 0], $start - 20e-9)}]
@@ -163,7 +167,7 @@ proc flipedge::flips {table vlogic} {
 
         # ZCD edge
         set edge ""
-        foreach crossing [waveform::crossings $times [dict get $outputs $side] $level rise] {
+        foreach crossing [dict get $rises $side] {
             if {$crossing > $start && $crossing <= $end} {
                 set edge $crossing
             }

@@ -144,6 +144,21 @@ test worst-none {no flip after a convert phase gives no figure} -body {
     flipedge::report [flipsOf none {{P 0 1e-6 0.95}}] test
 } -result {} -match glob -output *
 
+test flip-cut {a flip still running as the run ends is printed and not timed} -body {
+    set path [file join $work cut.dat]
+    writeRun $path {{P 1 1e-6 0.93} {N 1 4e-6 0.95}}
+    set table [waveform::read_table $path]
+    # end the run 1 us into the second flip
+    set keep [expr {int(5e-6 / 2e-9)}]
+    dict for {name column} $table {
+        if {$name ne ""} {
+            dict set table $name [lrange $column 0 $keep]
+        }
+    }
+    set flips [flipedge::flips $table $vlogic]
+    list [llength $flips] [dict get [lindex $flips 0] side]
+} -result {1 P} -match glob -output {*flip at 0.00* ms still runs as the run ends*}
+
 # Missing and garbled input
 test missing-edge {a flip with only a pulse at its start fails} -body {
     flipsOf onlyGlitch {{P 1 1e-6 0.93 only}}
