@@ -22,7 +22,7 @@ The controller runs six modes per vibration period: P_CHARGE, P_CONVERT, P_FLIP,
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit 066dc0e, with an empty HOME and the shared folder beside it. It took 40 minutes of wall time on 8 cores and 220 CPU minutes, and ended SIGNOFF PASS for the macro and SIGNOFF PASS for the drawn ZCD, with every row met. The commits after it change documents, plots and the model's typical parameter file (`model/typical.par`, written from that run's half cycle at tt), with which `make model` and `make logic` were run again and passed. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process, with VDD at the corner's logic supply. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run` on both configurations in `signoff/`) on a clean clone of commit 066dc0e, with an empty HOME and the shared folder beside it. It took 40 minutes of wall time on 8 cores and 220 CPU minutes, and ended SIGNOFF PASS for the macro and SIGNOFF PASS for the drawn ZCD, with every row met. The commits after it change documents, plots and the model's typical parameter file (`model/typical.par`, written from that run's half cycle at tt), with which `make model` and `make logic` were run again and passed. A clean-clone run of ede4050, which holds those commits and a refactor of the edge measurement, passed the same way in 34 minutes on 8 cores with 207 CPU minutes, and `make rows` gives the same table from it. The sign-off report is in `build/signoff/sliph/spec`, and the figures that the row table does not hold are read from that run's logs under the same folder. The whole-circuit benches run the controller's mapped netlist event-driven (d_cosim with Icarus and the kit's functional cell models) and every analog block as transistors. The quiescent, level latch and supply-ramp benches run the controller as the kit's transistor cells. The ZCD is simulated as extracted from its layout (capacitance only) in every bench, and every other block as its schematic. Benches that flip first run the tester's trim at 27 C on the corner's process, with VDD at the corner's logic supply. Corners: tt (3.3 V battery, 1.8 V logic, 27 C), slow (ss, 3.0 V, 1.6 V, -20 C) and fast (ff, 3.6 V, 1.95 V, 70 C).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
